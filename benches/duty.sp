@@ -1,0 +1,22 @@
+Itarix duty: duty cycle at 1 mApp, 2^7-1 PRBS at 3.5 Gb/s, from the DC loop's operating point
+* As eye.sp with 1 mApp; benches/post.py duty prints duty_pct (and the eye of this record). The deck
+* prints the signal sink's current and the integrator's output at the mean's operating point (R2).
+.include ../spice/core.sp
+.include ../spice/dummy.sp
+.include ../spice/itarix.sp
+.param startup_ramp=0
+.include env.inc
+.include prbs7_1m.inc
+.control
+* R2: at the mean's operating point the signal sink carries the mean and the integrator stays in range
+op
+let sink_ua = 1e6 * @n.xdut.xloop.xns.nsg13_lv_nmos[ids]
+let vint_v = v(xdut.xloop.vint)
+echo "sink_ua = $&sink_ua"
+echo "vint_v = $&vint_v"
+set filetype=binary
+save v(outp) v(outn)
+tran 5p 81.2n
+write duty.raw v(outp) v(outn)
+.endc
+.end

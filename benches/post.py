@@ -1,0 +1,200 @@
+"""Figures that a deck cannot measure itself, read from the raw files it wrote in its run folder.
+
+    python3 benches/post.py ac|eye|duty|headroom|startup|noise|offset [folder] [--plot PNG]
+
+The folder defaults to $SIGNOFF_DIR. Each figure is printed as 'name = number'. Anything missing,
+unreadable or undecided raises, so the run fails and no figure is printed for it.
+"""
+import glob
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from itarix import duty, eye, lanes, netlist, offset, prbs, raw  # noqa: E402
+
+MIDBAND = 100e6
+
+
+def show(name, value, fmt="{:.6g}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+def zt_curve(path):
+    p = raw.last(path, "AC")
+    return p["frequency"], np.abs(p["v(outp)"] - p["v(outn)"])
+
+
+def corners(f, z):
+    """(midband Zt, -3 dB upper frequency, -3 dB lower frequency) of one AC record."""
+    mid = float(np.interp(np.log(MIDBAND), np.log(f), z))
+    limit = mid / np.sqrt(2)
+    up = np.nonzero((f > MIDBAND) & (z < limit))[0]
+    down = np.nonzero((f < MIDBAND) & (z < limit))[0]
+    if not len(up):
+        raise SystemExit(f"no upper -3 dB point below {f[-1]:.3g} Hz")
+    if not len(down):
+        raise SystemExit(f"no low corner above {f[0]:.3g} Hz: the DC loop's corner is out of the sweep")
+
+    def cross(i, j):  # log-interpolated crossing between points i and j
+        x = (np.log(z[i]) - np.log(limit)) / (np.log(z[i]) - np.log(z[j]))
+        return float(np.exp(np.log(f[i]) + x * (np.log(f[j]) - np.log(f[i]))))
+
+    k = up[0]
+    m = down[-1]
+    return mid, cross(k - 1, k), cross(m + 1, m)
+
+
+def ac(folder):
+    lows = {}
+    for rng in ("r35", "r19"):
+        for mean in ("0", "10e-6", "500e-6"):
+            path = folder / f"ac_{rng}_{mean}.raw"
+            mid, bw, low = corners(*zt_curve(path))
+            lows[f"{rng}_{mean}"] = low
+            if mean == "0":
+                tag = "" if rng == "r35" else "19"
+                show(f"zt{tag}_dbohm", 20 * np.log10(mid))
+                show(f"bw{tag}_ghz", bw / 1e9)
+            show(f"f_low_{rng}_{mean.replace('-', '')}_khz", low / 1e3)
+    lane, value = lanes.worst(lows, larger_is_better=False)
+    print(f"* highest low corner in lane {lane}")
+    show("f_low_khz", value / 1e3)
+    dark = {k: v for k, v in lows.items() if k.endswith("_0")}
+    show("f_low_dark_khz", min(dark.values()) / 1e3)
+
+
+def _record(folder, name, high):
+    p = raw.last(folder / name, "Transient")
+    bits = prbs.prbs(7, prbs.SETTLE + prbs.ANALYSED)
+    return p["time"], p["v(outp)"] - p["v(outn)"], bits
+
+
+def eye_figures(folder, plot=None):
+    t, v, bits = _record(folder, "eye.raw", 20e-6)
+    e = eye.measure(t, v, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED)
+    show("eye_mv", e.opening * 1e3)
+    show("bit_errors", e.errors, "{:d}")
+    show("eye_delay_ps", e.delay * 1e12)
+    if plot:
+        from itarix.plot import eye_plot
+        eye_plot(plot, t, v, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, e.delay,
+                 f"Itarix eye, 3.5 Gb/s PRBS7, 20 uApp: {e.opening * 1e3:.1f} mV, {e.errors} errors")
+
+
+def duty_figures(folder):
+    t, v, bits = _record(folder, "duty.raw", 1e-3)
+    e = eye.measure(t, v, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED)
+    show("eye_1m_mv", e.opening * 1e3)
+    show("duty_pct", duty.measure(t, v, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, e.delay))
+
+
+def _deck(folder):
+    """The run's deck with the cells it includes (signoff writes them to cells.spice beside it)."""
+    decks = [p for p in glob.glob(str(folder / "*.sp")) if "xdut " in Path(p).read_text().lower()]
+    if len(decks) != 1:
+        raise SystemExit(f"expected one deck with the top instance in {folder}, found {len(decks)}")
+    text = Path(decks[0]).read_text()
+    cells = folder / "cells.spice"
+    return text + (cells.read_text() if cells.exists() else "")
+
+
+def headroom(folder):
+    text = _deck(folder)
+    top = next(line for line in text.splitlines() if line.lower().startswith("xdut "))
+    devices = netlist.npn_instances(text, top)
+    worst = {}
+    for name in ("hr_mean_r35", "hr_mean_r19", "hr_dark_r35", "hr_dark_r19"):
+        p = raw.last(folder / f"{name}.raw", "Transient")
+        volt = lambda node: np.zeros(p.points) if node == "0" else p[f"v({node})" if f"v({node})" in p.data else node]
+        best = (-1e9, "")
+        for dev, c, b, e in devices:
+            vce = float(np.max(volt(c) - volt(e)))
+            best = max(best, (vce, dev))
+        worst[name] = best[0]
+        print(f"* {name}: largest VCE {best[0]:.4f} V at {best[1]} ({len(devices)} npn13G2)")
+        show(f"vce_{name}_v", best[0])
+        room = float(np.min(volt("vdd") - volt("xdut.xcore.xtia.x")))
+        show(f"x_room_{name}_v", room)
+    lane, value = lanes.worst(worst, larger_is_better=False)
+    show("vce_max_v", value)
+
+
+def startup(folder):
+    """Settling to within 1 mV of the dark operating point of the same corner and range; a record
+    that ends outside that band (a lock-up, or a loop still slewing) is a failure, not a figure."""
+    times = {}
+    for rng in ("r35", "r19"):
+        op = raw.last(folder / f"startup_op_{rng}.raw", repeated="number")
+        target = float(op["v(outp)"][0] - op["v(outn)"][0])
+        p = raw.last(folder / f"startup_{rng}.raw", "Transient")
+        t, v = p["time"], p["v(outp)"] - p["v(outn)"]
+        off = np.abs(v - target) > 1e-3
+        show(f"dark_op_{rng}_mv", target * 1e3)
+        show(f"end_{rng}_mv", v[-1] * 1e3)
+        if off[-1]:
+            raise SystemExit(f"{rng}: the output ends {(v[-1] - target) * 1e3:.2f} mV from the dark operating "
+                             "point: not settled")
+        last = np.nonzero(off)[0]
+        times[rng] = float(t[last[-1] + 1] if len(last) else t[0]) * 1e6
+        show(f"settle_{rng}_us", times[rng])
+    lane, value = lanes.worst(times, larger_is_better=False)
+    show("settle_us", value)
+
+
+def offset_figure(folder):
+    p = raw.last(folder / "offset.raw", "Transient")
+    show("vos_mv", 1e3 * offset.mean_over_last(p["time"], p["v(outp)"] - p["v(outn)"], 1e-6))
+
+
+def noise(folder):
+    """Input-referred shares: the signal tia, the dummy (its tia, low pass and the trim on in_d's
+    side of the loop) and everything else, each the root-sum-square of its devices' integrated noise."""
+    text = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
+    zt = None
+    for line in text.splitlines():
+        if line.strip().startswith("zt_mid_ohm"):
+            zt = float(line.split("=")[1])
+    if not zt:
+        raise SystemExit("no zt_mid_ohm in the run's log")
+    p = raw.last(folder / "noise_tot.raw", repeated="number")
+    names = [n for n in p.variables if n.startswith("v(onoise_total_")]
+    repeats = [n for n in names if "#" in n]
+    # a device's total is the vector whose name no other name extends with '_': its generators extend it
+    names = [n for n in names if "#" not in n]
+    bare = {n: n[2:-1] for n in names}
+    prefixes = set(bare.values())
+    devices = [n for n in names if not any(bare[n].startswith(m + "_") for m in prefixes if m != bare[n])]
+    print(f"* {len(devices)} devices; {len(repeats)} repeated generator names left out of the shares")
+    groups = {"tia": 0.0, "dummy": 0.0, "rest": 0.0}
+    for n in devices:
+        value = float(p[n][0]) ** 2
+        key = "tia" if ".xcore.xtia." in n else "dummy" if ".xcore.xdum." in n else "rest"
+        groups[key] += value
+    total = float(p["v(onoise_total)"][0])
+    found = np.sqrt(sum(groups.values()))
+    if abs(found - total) > 0.02 * total:
+        raise SystemExit(f"the device shares add to {found:.4g} V, not the total {total:.4g} V")
+    for key, value in groups.items():
+        show(f"in_{key}_na", np.sqrt(value) / zt * 1e9)
+
+
+def main():
+    args = [a for a in sys.argv[1:] if not a.startswith("--")]
+    plot = sys.argv[sys.argv.index("--plot") + 1] if "--plot" in sys.argv else None
+    if plot:
+        args.remove(plot)
+    kind = args[0]
+    folder = Path(args[1] if len(args) > 1 else os.environ["SIGNOFF_DIR"])
+    {"ac": ac, "eye": lambda f: eye_figures(f, plot), "duty": duty_figures, "headroom": headroom,
+     "startup": startup, "noise": noise, "offset": offset_figure}[kind](folder)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (raw.RawError, eye.EyeError, duty.DutyError, offset.OffsetError, netlist.NetlistError, ValueError,
+            KeyError) as error:
+        raise SystemExit(f"post: {error}")

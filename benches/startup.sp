@@ -1,0 +1,25 @@
+Itarix startup: the supply ramps from 0 to vdd in 1 us, dark; settling of the DC loop and biases
+* In each range the dark operating point at full supply is found first (.op takes the supply's DC
+* value); the record then runs to 600 us. benches/post.py startup prints settle_us: the last time v(outp,outn)
+* lies more than 1 mV from that operating point's value. A record that does not end within 1 mV
+* of it fails (no figure). settle_us is the larger of the two ranges.
+.include ../spice/core.sp
+.include ../spice/dummy.sp
+.include ../spice/itarix.sp
+.param startup_ramp=1
+.include env.inc
+Ipd 0 pd DC 0
+.control
+set filetype=binary
+op
+write startup_op_r35.raw v(outp) v(outn)
+save v(outp) v(outn)
+tran 20n 600u 0 50n
+write startup_r35.raw v(outp) v(outn)
+alter vrate dc = 0
+op
+write startup_op_r19.raw v(outp) v(outn)
+tran 20n 600u 0 50n
+write startup_r19.raw v(outp) v(outn)
+.endc
+.end

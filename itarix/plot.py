@@ -1,0 +1,24 @@
+"""The eye plot: the record folded over two unit intervals around the sampling instant."""
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def eye_plot(path, t, v, ui, start, skip, count, delay, title):
+    t, v = np.asarray(t), np.asarray(v)
+    t0 = start + skip * ui + delay - ui
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for k in range(count - 1):
+        a = t0 + k * ui
+        sel = (t >= a) & (t <= a + 2 * ui)
+        ax.plot((t[sel] - a) * 1e12, v[sel] * 1e3, color="tab:blue", lw=0.5, alpha=0.5)
+    ax.axvline(ui * 1e12, color="grey", lw=0.6, ls="--")
+    ax.set_xlabel("time (ps)")
+    ax.set_ylabel("v(outp) - v(outn) (mV)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
