@@ -7,6 +7,10 @@ Itarix headroom: the largest collector-emitter voltage of any npn13G2
 .include ../spice/dummy.sp
 .include ../spice/itarix.sp
 .param startup_ramp=0 dark_start=0
+* The 1.9 Gb/s operating point at the records' 333 uA mean does not converge at ss_cold with the
+* configuration's rshunt=1e10; 1e9 (2.5 nA a node at 2.5 V) lets it, and moves no collector-emitter
+* voltage by more than microvolts. docs/failures.md has the note.
+.options rshunt=1e9
 .include env.inc
 .include prbs7_1m_30.inc
 .control

@@ -81,7 +81,8 @@ def eye_figures(folder, plot=None):
     if plot:
         from itarix.plot import eye_plot
         eye_plot(plot, t, v, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, e.delay,
-                 f"Itarix eye, 3.5 Gb/s PRBS7, 20 uApp: {e.opening * 1e3:.1f} mV, {e.errors} errors")
+                 f"Itarix eye (schematic, {folder.name}), 3.5 Gb/s PRBS7, 20 uApp: "
+                 f"{e.opening * 1e3:.1f} mV, {e.errors} errors")
 
 
 def duty_figures(folder):
@@ -105,7 +106,7 @@ def headroom(folder):
     text = _deck(folder)
     top = next(line for line in text.splitlines() if line.lower().startswith("xdut "))
     devices = netlist.npn_instances(text, top)
-    worst = {}
+    worst, rooms = {}, {}
     for name in ("hr_mean_r35", "hr_mean_r19", "hr_dark_r35", "hr_dark_r19"):
         p = raw.last(folder / f"{name}.raw", "Transient")
         volt = lambda node: np.zeros(p.points) if node == "0" else p[f"v({node})" if f"v({node})" in p.data else node]
@@ -117,9 +118,13 @@ def headroom(folder):
         print(f"* {name}: largest VCE {best[0]:.4f} V at {best[1]} ({len(devices)} npn13G2)")
         show(f"vce_{name}_v", best[0])
         room = float(np.min(volt("vdd") - volt("xdut.xcore.xtia.x")))
+        rooms[name] = room
         show(f"x_room_{name}_v", room)
     lane, value = lanes.worst(worst, larger_is_better=False)
     show("vce_max_v", value)
+    dark = {k: v for k, v in worst.items() if "_dark_" in k}
+    show("vce_dark_start_v", lanes.worst(dark, larger_is_better=False)[1])
+    show("x_room_min_v", lanes.worst(rooms, larger_is_better=True)[1])
 
 
 def startup(folder):

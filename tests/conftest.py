@@ -18,3 +18,12 @@ def pytest_collection_modifyitems(items):
     for item in items:
         if item.nodeid in MISSES:
             item.add_marker(pytest.mark.xfail(reason=MISSES[item.nodeid], strict=False))
+
+
+@pytest.fixture(scope="session")
+def raw_cases(tmp_path_factory):
+    """The raw-file cases, written afresh by tests/cases/make_raw_cases.sh (needs ngspice)."""
+    import subprocess
+    out = tmp_path_factory.mktemp("raw_cases")
+    subprocess.run(["sh", str(ROOT / "tests" / "cases" / "make_raw_cases.sh"), str(out)], check=True)
+    return out
