@@ -9,28 +9,37 @@ Itarix ac: transimpedance, bandwidth and the DC loop's low corner
 .include env.inc
 Ipd 0 pd DC 0 AC 1
 .control
+* Each point starts from a fresh operating point (reset), not from the last one's.
 set filetype=binary
+reset
 alter ipd dc = 0
 ac dec 40 100 20e9
 write ac_r35_0.raw v(outp) v(outn)
 destroy all
+reset
 alter ipd dc = 10e-6
 ac dec 40 100 20e9
 write ac_r35_10e-6.raw v(outp) v(outn)
 destroy all
+reset
 alter ipd dc = 500e-6
 ac dec 40 100 20e9
 write ac_r35_500e-6.raw v(outp) v(outn)
 destroy all
+reset
 alter vrate dc = 0
 alter ipd dc = 0
 ac dec 40 100 20e9
 write ac_r19_0.raw v(outp) v(outn)
 destroy all
+reset
+alter vrate dc = 0
 alter ipd dc = 10e-6
 ac dec 40 100 20e9
 write ac_r19_10e-6.raw v(outp) v(outn)
 destroy all
+reset
+alter vrate dc = 0
 alter ipd dc = 500e-6
 ac dec 40 100 20e9
 write ac_r19_500e-6.raw v(outp) v(outn)

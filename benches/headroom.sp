@@ -7,19 +7,18 @@ Itarix headroom: the largest collector-emitter voltage of any npn13G2
 .include ../spice/dummy.sp
 .include ../spice/itarix.sp
 .param startup_ramp=0 dark_start=0
-* The 1.9 Gb/s operating point at the records' 333 uA mean does not converge at ss_cold with the
-* configuration's rshunt=1e10; 1e9 (2.5 nA a node at 2.5 V) lets it, and moves no collector-emitter
-* voltage by more than microvolts. docs/failures.md has the note.
-.options rshunt=1e9
 .include env.inc
 .include prbs7_1m_30.inc
 .control
+* Each record starts from a fresh operating point (reset): started from the state a record ends in,
+* the 1.9 Gb/s operating point did not converge at ss_cold.
 set filetype=binary
 op
 let vr = v(rate_s)
 set vrs = "$&vr"
 tran 2p 11n
 write hr_mean_r35.raw all
+reset
 alter vrate dc = 0
 tran 2p 11n
 write hr_mean_r19.raw all
@@ -28,6 +27,7 @@ reset
 alter vrate dc = $vrs
 tran 2p 11n
 write hr_dark_r35.raw all
+reset
 alter vrate dc = 0
 tran 2p 11n
 write hr_dark_r19.raw all

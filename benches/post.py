@@ -1,8 +1,9 @@
 """Figures that a deck cannot measure itself, read from the raw files it wrote in its run folder.
 
-    python3 benches/post.py ac|eye|duty|headroom|startup|noise|offset [folder] [--plot PNG]
+    python3 benches/post.py ac|eye|duty|headroom|startup|noise|offset|check [folder] [--plot PNG]
 
-The folder defaults to $SIGNOFF_DIR. Each figure is printed as 'name = number'. Anything missing,
+The folder defaults to $SIGNOFF_DIR. Each figure is printed as 'name = number'. Every kind first
+checks the run's log for an operating point that did not converge ('check' does only that). Anything missing,
 unreadable or undecided raises, so the run fails and no figure is printed for it.
 """
 import glob
@@ -186,6 +187,17 @@ def noise(folder):
         show(f"in_{key}_na", np.sqrt(value) / zt * 1e9)
 
 
+def converged(folder):
+    """Fails the run if any operating point fell back to ngspice's transient start-up: such a state
+    is not a converged operating point, and the figures after it are not trusted."""
+    log = folder / "run.log"
+    if not log.exists():
+        raise SystemExit(f"no run.log in {folder}")
+    text = log.read_text(errors="replace")
+    if "Transient op started" in text or "source stepping failed" in text:
+        raise SystemExit("an operating point did not converge (ngspice fell back to a transient start-up)")
+
+
 def main():
     args = [a for a in sys.argv[1:] if not a.startswith("--")]
     plot = sys.argv[sys.argv.index("--plot") + 1] if "--plot" in sys.argv else None
@@ -193,8 +205,9 @@ def main():
         args.remove(plot)
     kind = args[0]
     folder = Path(args[1] if len(args) > 1 else os.environ["SIGNOFF_DIR"])
+    converged(folder)
     {"ac": ac, "eye": lambda f: eye_figures(f, plot), "duty": duty_figures, "headroom": headroom,
-     "startup": startup, "noise": noise, "offset": offset_figure}[kind](folder)
+     "startup": startup, "noise": noise, "offset": offset_figure, "check": lambda f: None}[kind](folder)
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ tran 10p 4n
 let p = -i(vsup) * v(vsup) * 1000
 meas tran p35 avg p from=1n to=4n
 set p35s = "$&p35"
+reset
 alter vrate dc = 0
 tran 10p 4n
 let p = -i(vsup) * v(vsup) * 1000

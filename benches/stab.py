@@ -73,8 +73,8 @@ def probe_top(text):
 def control():
     lines = [".control", "set filetype=binary"]
     for rng in ("r35", "r19"):
-        if rng == "r19":
-            lines.append("alter vrate dc = 0")
+        rate = ["alter vrate dc = 0"] if rng == "r19" else []
+        lines += ["reset"] + rate
         for name, path in TIA_PATHS.items():
             v, i = f"@v.{path}.vinj[acmag]", f"@i.{path}.iinj[acmag]"
             for kind, on, off in (("v", v, i), ("i", i, v)):
@@ -82,14 +82,14 @@ def control():
                           f"write tia_{name}_{rng}_{kind}.raw v({TIA_INPUTS[name]}) v({path}.in_brk) i(v.{path}.vinj)",
                           "destroy all", f"alter {on} = 0"]
         for mean in ("0", "10e-6", "500e-6"):
-            lines.append(f"alter ipd dc = {mean}")
+            # a fresh operating point for each input level, not the last level's as a start
+            lines += ["reset"] + rate + [f"alter ipd dc = {mean}"]
             srcs = ("@v.xdut.vinjp[acmag]", "@v.xdut.vinjn[acmag]", "@i.xdut.iinjp[acmag]", "@i.xdut.iinjn[acmag]")
             for kind, on in (("v", srcs[:2]), ("i", srcs[2:])):
                 lines += [f"alter {on[0]} = 0.5", f"alter {on[1]} = -0.5", "ac dec 20 1 10e9",
                           f"write loop_{rng}_{mean}_{kind}.raw v(outp) v(outn) v(xdut.senp_b) v(xdut.senn_b)"
                           " i(v.xdut.vinjp) i(v.xdut.vinjn)",
                           "destroy all", f"alter {on[0]} = 0", f"alter {on[1]} = 0"]
-        lines.append("alter ipd dc = 0")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -132,7 +132,10 @@ def main():
     path = deck(folder)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / "stab.log").write_text(done.stdout + done.stderr)
-    bad = [l for l in (done.stdout + done.stderr).splitlines() if l.lower().startswith(("error", "fatal")) or "aborted" in l]
+    text = done.stdout + done.stderr
+    bad = [l for l in text.splitlines() if l.lower().startswith(("error", "fatal")) or "aborted" in l]
+    if "Transient op started" in text or "source stepping failed" in text:
+        bad.append("an operating point did not converge (transient start-up fallback)")
     if done.returncode or bad:
         raise SystemExit(f"stab: ngspice failed ({done.returncode}): {bad[:3]}; see {folder / 'stab.log'}")
     tia = {}

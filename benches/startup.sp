@@ -16,6 +16,7 @@ write startup_op_r35.raw v(outp) v(outn)
 save v(outp) v(outn)
 tran 20n 600u 0 50n
 write startup_r35.raw v(outp) v(outn)
+reset
 alter vrate dc = 0
 op
 write startup_op_r19.raw v(outp) v(outn)
