@@ -17,8 +17,8 @@ def main():
     samples = {}
     with open(path) as handle:
         for r in csv.DictReader(handle):
-            if "_sample_" in r["where"]:
-                samples.setdefault(r["row"], []).append(float(r["value"]))
+            if r["where"] not in CORNERS:   # a statistic over mismatch samples, such as "tt, 3sigma of 30 samples"
+                samples.setdefault((r["row"], r["where"], r["unit"], r["netlist"]), []).append(float(r["value"]))
                 continue
             rows.setdefault((r["row"], r["unit"]), {})[r["where"]] = (r["value"], r["netlist"])
     print("# Itarix figures per corner\n")
@@ -31,12 +31,8 @@ def main():
         cells = [f"{float(where[c][0]):.4g}" if c in where else "" for c in CORNERS]
         netlists = sorted({n for _, n in where.values()})
         print(f"| {row} | {unit} | " + " | ".join(cells) + f" | {', '.join(netlists)} |")
-    for row, values in samples.items():
-        n = len(values)
-        mean = sum(values) / n
-        sigma = (sum((v - mean) ** 2 for v in values) / (n - 1)) ** 0.5 if n > 1 else 0.0
-        print(f"\n{row}: {n} mismatch samples at tt, mean {mean:.4g}, sigma {sigma:.4g}, "
-              f"from {min(values):.4g} to {max(values):.4g} (schematic).")
+    for (row, where, unit, netlist), values in samples.items():
+        print(f"\n{row} ({where}, {netlist}): from {min(values):.4g} to {max(values):.4g} {unit}.")
 
 
 if __name__ == "__main__":

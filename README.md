@@ -50,7 +50,37 @@ Verilog-A model is not written yet, so none is from the model.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the transistor-level schematic (no layout is drawn yet, no model is written
+yet), from the run of `.ci/run` on a clean clone of main on 2026-12-19 (`signoff run
+signoff/itarix.toml`, ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt).
+The worst corner of each row is given; docs/results.md has every corner.
+
+| row | limit | worst | corner | state |
+|---|---|---|---|---|
+| transimpedance, 3.5 Gb/s (zt) | >= 74 dBohm | 75.9 dBohm | ff_hot | met (78.6 at tt) |
+| -3 dB bandwidth, 3.5 Gb/s (bw) | >= 2.5 GHz | 3.34 GHz | ss_hot | met (5.23 at tt) |
+| transimpedance, 1.9 Gb/s (zt_1g9) | >= 80 dBohm | 84.5 dBohm | ff_hot | met |
+| -3 dB bandwidth, 1.9 Gb/s (bw_1g9) | >= 1.4 GHz | 1.63 GHz | ss_hot | met |
+| input-referred noise, 1 MHz to 5 GHz (noise) | <= 450 nA | 424 nA | ff_hot | met (355 at tt) |
+| noise, stretch (noise_stretch) | <= 350 nA | 424 nA | ff_hot | missed (stretch, gates nothing) |
+| eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 111 mV | ff_hot | met (152 at tt) |
+| bit errors at the eye centre (function_tt, function) | 0 | 0 | all | met |
+| duty cycle at 1 mApp (duty) | 47 to 53 % | 43.9 % | ss_cold | missed (48.7 to 49.7 elsewhere) |
+| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.92 / +0.81 mV | tt | met |
+| supply power (power) | <= 80 mW | 69.5 mW | tt | met |
+| DC-loop low corner (dc_loop_corner) | <= 200 kHz | 84.4 kHz | ff_cold | met |
+| largest npn collector-emitter voltage (vce) | <= 1.5 V | 1.75 V | ss_cold | missed |
+| tia loop phase margin, every crossing (tia_stability) | >= 45 deg | 60.6 deg | ff_cold | met |
+| DC-loop phase margin (loop_stability) | >= 45 deg | 64.5 deg | ff_hot | met |
+| start-up settling to the dark op (startup) | <= 500 us | 139 us | ss_hot | met |
+| model against transistors (model_zt) | <= 1 dB | none | | not built (pending) |
+| sensitivity, stretch (sensitivity) | <= 6 uApp | none | | not built (pending) |
+| own: VCE from the dark start (vce_dark_start) | <= 1.5 V | 1.74 V | ss_hot | missed |
+| own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.154 V | ss_cold | met |
+
+The eye at typical, from `make`: ![eye](docs/eye.png)
+
+Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. CI time: CI_TIME.
 
 ## Commands
 
@@ -74,7 +104,10 @@ it uses, prints `signoff/pending`, runs `make test` and fails when sign-off ends
 ## Pending
 
 `signoff/pending` lists every row not met and every part not built yet, each with its reason; CI
-prints it. PENDING_SUMMARY
+prints it. Now: the duty row (ss_cold), the vce row and the project's own
+vce_dark_start row (the tia's emitter follower and cascode at overload), and model_zt; and, not
+built yet, the drawn core with its extraction, the Verilog-A model with the `model` and `sens`
+benches, the datasheet, and the three planted faults (two in circuits, one in the layout).
 
 ## Documents
 

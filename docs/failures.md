@@ -33,8 +33,15 @@ Attempts: (1) clamp at Nx 10 on both sides: fewer glitches, but bw at ss_hot 4.0
 bw_1g9 2.06 -> 1.24 GHz (row 1.4): rejected; (2) an npn floor clamp from `in` to `out` with its base
 below vcas: Q3 1.43 to 1.53 V in the standalone bench, but its base-collector junction is forward
 biased once the real vcas (1.6 to 1.8 V) replaces the bench's 1.58 V: rejected; (3) an npn follower
-onto X from vcas: the whole chip's operating point failed at ff_cold and ss_cold: removed.
-Fix: open; listed in signoff/pending.
+onto X from vcas: the whole chip's operating point failed at ff_cold and ss_cold: removed;
+(4) vcc_ef lowered from 1.75 to ~1.48 V (1.43 x the bandgap) in bias: Q3 at most 1.47 V at ff_hot
+and vce_dark_start met at ff_hot and ss_cold, but the row moved to other devices (the cascode Q2 at
+1.75 V at ss_cold, the sym pair at 1.52 V at ff_hot) and the 1.9 Gb/s record from the mean stopped
+converging at ff_cold: not taken (its files are kept outside the project; a fifth try starts there).
+Also seen: after the cascode-base shift below, Q2 itself reaches 1.75 V at ss_cold in the 1.9 Gb/s
+record from the mean: its 16 kohm / 1 pF base shift sags by up to 0.3 V each time Q2 saturates on a
+'1' and takes ~10 ns to recover, while X is high on the '0' bits.
+Fix: open; listed in signoff/pending (rows vce and vce_dark_start).
 
 ## tia: overload glitches made extra crossings (fixed)
 Seen: at 1 mApp the whole chip's output crossed zero 187 times against 127 sent transitions at tt
@@ -52,7 +59,12 @@ Cause: on light-on edges the follower cuts off and the output, which carries ~0.
 Fix: pull-down 3 -> 4.5 mA and the dark-side clamp D2 Nx 4 -> 8: duty 49.1 % at tt, 48.6 to 49.7 %
 at ss_hot, ff_cold and ff_hot; 7 mW more, bw at ss_hot 4.06 -> 3.34 GHz. Open at ss_cold (43.9 %):
 in '0' runs X sits ~0.2 V below vdd, the pmos load source goes into triode and Q1 is short of
-current, so light-on edges are 30 to 50 ps later than light-off ones.
+current, so light-on edges are 30 to 50 ps later than light-off ones. Attempts at ss_cold, each with
+the duty it gave: (1) pull-down 4.5 mA and D2 Nx 8 (above): 43.9 %; (2) a 3.7 kohm feed from vdd
+into Q1's collector with the pmos source cut to ~0.35 mA, and vcc_ef 1.55 V: 32.8 % (Q1 could not
+take the fed current, its collector rose to 2.2 V and Q2 cut off): reverted; (3) vcc_ef 1.55 V and
+1.48 V alone: 43.9 %. Still open: only a lower '0'-side clamp voltage buys Q1 current on '0' bits
+(D2 Nx 16 would add ~10 fF across Rf against bw_1g9's 0.2 GHz of margin; not simulated).
 
 ## sym: gain and bandwidth
 - Gain 1.7 instead of 3.4 with an Nx 2 pair. Cause: npn13G2's ohmic emitter resistance is 7.13 ohm x
@@ -95,6 +107,13 @@ Seen: `.op` failed at ss_cold (gmin and source stepping), and ngspice's transien
 a wrong state; later, the 1.9 Gb/s operating point at the headroom records' 333 uA mean failed at
 ss_cold even with rshunt=1e10.
 Cause: nodes of the weak-inversion integrator and the dead-zone boost carry nearly no current.
-Fix so far (a simulator setting, not a circuit fix): rshunt=1e10 in every bench ([spice] options;
-0.25 nA a node at 2.5 V), and rshunt=1e9 in the headroom bench alone. Open: give those nodes a
-defined DC path in dcloop so the benches need neither.
+Also seen: ngspice starts each new operating point from the state the last analysis ended in; the
+1.9 Gb/s operating point after a 3.5 Gb/s record did not converge at ss_cold from there, and did
+from a fresh start. And the offset figure moves with rshunt: 1e9 (2.5 nA a node) shifted the mean
+offset by ~1 mV through the integrator's high-impedance first-stage node and failed the row.
+Fix so far (simulator settings, not a circuit fix): every bench runs with rshunt=1e11 ([spice]
+options; 25 pA a node at 2.5 V: the offset row reads -0.917 mV against -0.927 mV with 1e12,
+signoff sim at tt, 30 samples), each point and record of a deck
+starts from a fresh operating point (`reset`), and every post step fails a run whose log shows a
+fallback to ngspice's transient start-up. Open: give those nodes a defined DC path in dcloop so
+the benches need no rshunt.
