@@ -80,7 +80,22 @@ The worst corner of each row is given; docs/results.md has every corner.
 
 The eye at typical, from `make`: ![eye](docs/eye.png)
 
-Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. CI time: CI_TIME.
+Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. CI time: 406 s for the whole of `.ci/run` on 8 cores (pytest under 1 s, sign-off 403 s).
+
+## Where the circuit departs from the plan
+
+Each departure from architecture.md that a simulation forced (docs/failures.md has the runs):
+- tia: the cascode's base sits ~0.3 V below vcas (16 kohm rppd, 15 uA, 1 pF inside tia), so the
+  cascode stays out of saturation at the clamped light level; the follower's pull-down is 4.5 mA, not
+  3 mA, and the dark-side clamp is Nx 8 (the light-side one Nx 4); X carries rsil + 1 pF damping
+  branches against bond-wire peaking. Power is 69.5 mW at tt, not the planned 65.
+- sym: the level lift is an hv-pmos source follower with an 8 pF bypass (a resistor lift would draw
+  DC current from the dummy's low pass); a series RC across the collectors cancels the HBTs'
+  self-heating gain step. The sym x cml gain does not follow rsil as R10 planned (docs/failures.md).
+- cml and sym tails are hv-nmos unit mirrors, not npn mirrors (beta falls to 312 at ss_hot).
+- dcloop: the integrator's input pair is hv nmos (2000 um2 a device), not lv pmos: the sensed common
+  mode, vdd - 0.25 V, leaves no room for a pmos pair and is above the lv devices' 1.2 V.
+- bias: vcas is two Vbe plus ~0.19 V (1.1 kohm at 170 uA); vcc_ef is a regulator on a bandgap.
 
 ## Commands
 
