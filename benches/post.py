@@ -3,8 +3,8 @@
     python3 benches/post.py ac|eye|duty|headroom|startup|noise|offset|check [folder] [--plot PNG]
 
 The folder defaults to $SIGNOFF_DIR. Each figure is printed as 'name = number'. Every kind first
-checks the run's log for an operating point that did not converge ('check' does only that). Anything missing,
-unreadable or undecided raises, so the run fails and no figure is printed for it.
+checks the run's log for an operating point that did not converge ('check' does only that).
+Anything missing, unreadable or undecided raises, so the run fails and no figure is printed for it.
 """
 import glob
 import os
@@ -67,14 +67,14 @@ def ac(folder):
     show("f_low_dark_khz", min(dark.values()) / 1e3)
 
 
-def _record(folder, name, high):
+def _record(folder, name):
     p = raw.last(folder / name, "Transient")
     bits = prbs.prbs(7, prbs.SETTLE + prbs.ANALYSED)
     return p["time"], p["v(outp)"] - p["v(outn)"], bits
 
 
 def eye_figures(folder, plot=None):
-    t, v, bits = _record(folder, "eye.raw", 20e-6)
+    t, v, bits = _record(folder, "eye.raw")
     e = eye.measure(t, v, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED)
     show("eye_mv", e.opening * 1e3)
     show("bit_errors", e.errors, "{:d}")
@@ -87,7 +87,7 @@ def eye_figures(folder, plot=None):
 
 
 def duty_figures(folder):
-    t, v, bits = _record(folder, "duty.raw", 1e-3)
+    t, v, bits = _record(folder, "duty.raw")
     e = eye.measure(t, v, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED)
     show("eye_1m_mv", e.opening * 1e3)
     show("duty_pct", duty.measure(t, v, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, e.delay))
@@ -156,8 +156,9 @@ def offset_figure(folder):
 
 
 def noise(folder):
-    """Input-referred shares: the signal tia, the dummy (its tia, low pass and the trim on in_d's
-    side of the loop) and everything else, each the root-sum-square of its devices' integrated noise."""
+    """Input-referred shares: the signal tia, the dummy block (its tia and low pass) and everything
+    else (sym, cml, dcloop with its trim and sink, bias, the bench's resistors), each the
+    root-sum-square of its devices' integrated noise, checked against the total within 2 %."""
     text = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
     zt = None
     for line in text.splitlines():
