@@ -1,5 +1,6 @@
 # Itarix: build what needs building, run the main job, and the tests.
 #   make         the PRBS includes, then the eye at typical: its figures and docs/eye.png
+#   make plots   also the transimpedance curves at typical, docs/zt.png
 #   make test    pytest, then `signoff run` on each configuration in signoff/
 #   make sim BENCH=ac CORNER=tt    one bench at one corner, while working
 PYTHON ?= python3
@@ -8,7 +9,7 @@ INCLUDES := benches/prbs7_20u.inc benches/prbs7_1m.inc benches/prbs7_1m_30.inc
 BENCH ?= eye
 CORNER ?= tt
 
-.PHONY: all includes eye test pytest signoff sim clean
+.PHONY: all includes eye plots test pytest signoff sim clean
 
 all: eye
 
@@ -20,6 +21,10 @@ $(INCLUDES) &: itarix/prbs.py
 eye: includes
 	signoff sim signoff/itarix.toml eye --corner tt
 	$(PYTHON) benches/post.py eye build/signoff/itarix.sim.eye/spec/eye/tt --plot docs/eye.png
+
+plots: eye
+	signoff sim signoff/itarix.toml ac --corner tt
+	$(PYTHON) benches/post.py ac build/signoff/itarix.sim.ac/spec/ac/tt --plot docs/zt.png
 
 test: pytest signoff
 

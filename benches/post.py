@@ -48,12 +48,14 @@ def corners(f, z):
     return mid, cross(k - 1, k), cross(m + 1, m)
 
 
-def ac(folder):
-    lows = {}
+def ac(folder, plot=None):
+    lows, curves = {}, []
     for rng in ("r35", "r19"):
         for mean in ("0", "10e-6", "500e-6"):
             path = folder / f"ac_{rng}_{mean}.raw"
-            mid, bw, low = corners(*zt_curve(path))
+            f, z = zt_curve(path)
+            mid, bw, low = corners(f, z)
+            curves.append((f"{'3.5' if rng == 'r35' else '1.9'} Gb/s range, mean {float(mean) * 1e6:g} uA", f, z))
             lows[f"{rng}_{mean}"] = low
             if mean == "0":
                 tag = "" if rng == "r35" else "19"
@@ -65,6 +67,9 @@ def ac(folder):
     show("f_low_khz", value / 1e3)
     dark = {k: v for k, v in lows.items() if k.endswith("_0")}
     show("f_low_dark_khz", min(dark.values()) / 1e3)
+    if plot:
+        from itarix.plot import zt_plot
+        zt_plot(plot, curves, f"Itarix transimpedance (schematic, {folder.name})")
 
 
 def _record(folder, name):
@@ -207,7 +212,7 @@ def main():
     kind = args[0]
     folder = Path(args[1] if len(args) > 1 else os.environ["SIGNOFF_DIR"])
     converged(folder)
-    {"ac": ac, "eye": lambda f: eye_figures(f, plot), "duty": duty_figures, "headroom": headroom,
+    {"ac": lambda f: ac(f, plot), "eye": lambda f: eye_figures(f, plot), "duty": duty_figures, "headroom": headroom,
      "startup": startup, "noise": noise, "offset": offset_figure, "check": lambda f: None}[kind](folder)
 
 

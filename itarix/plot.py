@@ -22,3 +22,19 @@ def eye_plot(path, t, v, ui, start, skip, count, delay, title):
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def zt_plot(path, curves, title):
+    """Transimpedance against frequency; curves: [(label, f, |Zt|)]."""
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for label, f, z in curves:
+        ax.semilogx(f, 20 * np.log10(z), label=label)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("|v(outp) - v(outn)| / Ipd (dBohm)")
+    ax.set_ylim(bottom=40)
+    ax.set_title(title, fontsize=9)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)

@@ -78,7 +78,10 @@ The worst corner of each row is given; docs/results.md has every corner.
 | own: VCE from the dark start (vce_dark_start) | <= 1.5 V | 1.74 V | ss_hot | missed |
 | own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.154 V | ss_cold | met |
 
-The eye at typical, from `make`: ![eye](docs/eye.png)
+The eye at typical (from `make`) and the transimpedance at typical in both ranges and at three
+input means (from `make plots`), both from the CI run above:
+
+![eye](docs/eye.png) ![transimpedance](docs/zt.png)
 
 Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. CI time: 406 s for the whole of `.ci/run` on 8 cores (pytest under 1 s, sign-off 403 s).
 
