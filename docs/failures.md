@@ -41,6 +41,20 @@ converging at ff_cold: not taken (its files are kept outside the project; a fift
 Also seen: after the cascode-base shift below, Q2 itself reaches 1.75 V at ss_cold in the 1.9 Gb/s
 record from the mean: its 16 kohm / 1 pF base shift sags by up to 0.3 V each time Q2 saturates on a
 '1' and takes ~10 ns to recover, while X is high on the '0' bits.
+Attempt 5, each with its figures (signoff sim and one whole sign-off run on a clone): (a) an hv
+nmos floor on X, gate on vcas: X still fell to 0.27 V at ss_cold, vce 1.71 V: reverted; (b) an npn
+floor on X, base on vcas, collector on vcc_ef: X's least level at ff_hot 0.25 -> 0.66 V and the
+cascode-base sag 0.32 -> 0.04 V at no ac cost, but Q3 stayed at 1.66 V and the 1.9 Gb/s operating
+point at the mean did not converge at ss_cold; (c) with D1 Nx 8 too: bw_1g9 1.386 GHz at ss_hot
+(row 1.4): rejected; (d) the floor with a 2 kohm base feed and vcc_ef 1.58 V: vce 1.514 V at ss_cold,
+vce_dark_start 1.43 V, duty 44.5 % at ss_cold, but the 3.5 Gb/s operating point at the mean did not
+converge at ff_cold; (e) that, a stiffer cascode-base shift (8 kohm, 30 uA, 2 pF), D1 Nx 5 and
+vcc_ef 1.55 V: vce 1.45 to 1.52 V at four corners, vce_dark_start 1.46 V, bw 3.23 GHz and bw_1g9
+1.57 GHz at ss_hot, but no operating point at ss_cold in ac, headroom and startup, so the whole
+sign-off failed: not taken. Where a sixth try starts: keep the X floor (the only change that stopped
+Q2's saturation) and work on its convergence at ss_cold.
+Also seen in attempt 5: the sym pair's vs-side transistor (xsym.xqs) reaches 1.52 V at ff_hot on
+the low tia output level, hidden behind the tia's devices in the row's figure; listed with vce.
 Fix: open; listed in signoff/pending (rows vce and vce_dark_start).
 
 ## tia: overload glitches made extra crossings (fixed)
@@ -64,7 +78,8 @@ the duty it gave: (1) pull-down 4.5 mA and D2 Nx 8 (above): 43.9 %; (2) a 3.7 ko
 into Q1's collector with the pmos source cut to ~0.35 mA, and vcc_ef 1.55 V: 32.8 % (Q1 could not
 take the fed current, its collector rose to 2.2 V and Q2 cut off): reverted; (3) vcc_ef 1.55 V and
 1.48 V alone: 43.9 %. Still open: only a lower '0'-side clamp voltage buys Q1 current on '0' bits
-(D2 Nx 16 would add ~10 fF across Rf against bw_1g9's 0.2 GHz of margin; not simulated).
+(D2 Nx 16 would add ~10 fF across Rf against bw_1g9's 0.2 GHz of margin; not simulated); (4) the
+X floor and lower vcc_ef of the emitter follower's attempt 5 (below): 44.6 %.
 
 ## sym: gain and bandwidth
 - Gain 1.7 instead of 3.4 with an Nx 2 pair. Cause: npn13G2's ohmic emitter resistance is 7.13 ohm x
