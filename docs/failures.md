@@ -130,5 +130,13 @@ Fix so far (simulator settings, not a circuit fix): every bench runs with rshunt
 options; 25 pA a node at 2.5 V: the offset row reads -0.917 mV against -0.927 mV with 1e12,
 signoff sim at tt, 30 samples), each point and record of a deck
 starts from a fresh operating point (`reset`), and every post step fails a run whose log shows a
-fallback to ngspice's transient start-up. Open: give those nodes a defined DC path in dcloop so
-the benches need no rshunt.
+fallback to ngspice's transient start-up.
+Later attempt, on a clone: with rshunt removed, every bench converges but two: headroom at ss_cold
+(its first operating point, 3.5 Gb/s range at the records' 333 uA mean, fails every ngspice method
+and still fails at rshunt 1e12 and 1e13) and startup at tt (the 1.9 Gb/s record stops at 13.5 us,
+"timestep too small" in the signal tia's Q1). Comparing every node with and without rshunt at
+ss_cold, only two nodes are set by leakage alone: the dead-zone diode `bd` (0.20 V against 0 V) and
+the trim reference `ntb` (0.35 against 0.19 V). 0.1 uA keepers on both fixed neither case and broke
+ac and stab at ss_cold and startup at ff_cold even with rshunt 1e11: reverted. The solution is well
+defined; the solver's path to it is not. Open: rshunt=1e11 stays; the next try steps rshunt one
+decade at a time and reads which block changes state.
