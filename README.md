@@ -51,7 +51,7 @@ Verilog-A model is not written yet, so none is from the model.
 ## Results
 
 Every figure is from the transistor-level schematic (no layout is drawn yet, no model is written
-yet), from the run of `.ci/run` on a clean clone of main on 2026-12-19 (`signoff run
+yet), from the run of `.ci/run` on a clean clone of main (commit a63d9f0) on 2026-12-20 (`signoff run
 signoff/itarix.toml`, ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt).
 The worst corner of each row is given; docs/results.md has every corner.
 
@@ -83,7 +83,7 @@ input means (from `make plots`), both from the CI run above:
 
 ![eye](docs/eye.png) ![transimpedance](docs/zt.png)
 
-Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. CI time: 406 s for the whole of `.ci/run` on 8 cores (pytest under 1 s, sign-off 403 s).
+Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. CI time: 332 s for the whole of `.ci/run` on 8 cores in that run (pytest under 1 s); an earlier run of the same benches took 406 s.
 
 ## Where the circuit departs from the plan
 

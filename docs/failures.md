@@ -54,7 +54,8 @@ vcc_ef 1.55 V: vce 1.45 to 1.52 V at four corners, vce_dark_start 1.46 V, bw 3.2
 sign-off failed: not taken. Where a sixth try starts: keep the X floor (the only change that stopped
 Q2's saturation) and work on its convergence at ss_cold.
 Also seen in attempt 5: the sym pair's vs-side transistor (xsym.xqs) reaches 1.52 V at ff_hot on
-the low tia output level, hidden behind the tia's devices in the row's figure; listed with vce.
+the low tia output level (1.518 V in the 1.9 Gb/s record from the mean, read from the current
+design's ff_hot headroom records too), hidden behind the tia's devices in the row's figure; listed with vce.
 Fix: open; listed in signoff/pending (rows vce and vce_dark_start).
 
 ## tia: overload glitches made extra crossings (fixed)
