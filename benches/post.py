@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from itarix import duty, eye, lanes, netlist, offset, prbs, raw  # noqa: E402
+from itarix import duty, eye, lanes, netlist, offset, prbs, raw, spicelog  # noqa: E402
 
 MIDBAND = 100e6
 
@@ -164,7 +164,7 @@ def noise(folder):
     """Input-referred shares: the signal tia, the dummy block (its tia and low pass) and everything
     else (sym, cml, dcloop with its trim and sink, bias, the bench's resistors), each the
     root-sum-square of its devices' integrated noise, checked against the total within 2 %."""
-    text = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
+    text = (folder / "run.log").read_text()   # present: main() has checked it
     zt = None
     for line in text.splitlines():
         if line.strip().startswith("zt_mid_ohm"):
@@ -199,8 +199,7 @@ def converged(folder):
     log = folder / "run.log"
     if not log.exists():
         raise SystemExit(f"no run.log in {folder}")
-    text = log.read_text(errors="replace")
-    if "Transient op started" in text or "source stepping failed" in text:
+    if spicelog.fell_back(log.read_text(errors="replace")):
         raise SystemExit("an operating point did not converge (ngspice fell back to a transient start-up)")
 
 

@@ -21,7 +21,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from itarix import lanes, loop, netlist, raw  # noqa: E402
+from itarix import lanes, loop, netlist, raw, spicelog  # noqa: E402
 
 TIA_PATHS = {"signal": "xdut.xcore.xtia", "dummy": "xdut.xcore.xdum.xt"}
 TIA_INPUTS = {"signal": "in", "dummy": "xdut.in_d"}     # the flat names of each tia's `in` port
@@ -134,7 +134,7 @@ def main():
     (folder / "stab.log").write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
     bad = [l for l in text.splitlines() if l.lower().startswith(("error", "fatal")) or "aborted" in l]
-    if "Transient op started" in text or "source stepping failed" in text:
+    if spicelog.fell_back(text):
         bad.append("an operating point did not converge (transient start-up fallback)")
     if done.returncode or bad:
         raise SystemExit(f"stab: ngspice failed ({done.returncode}): {bad[:3]}; see {folder / 'stab.log'}")

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Writes the raw-file cases into the folder given (default: a temporary one is the caller's job):
+# Writes the raw-file cases into the folder given (the tests pass a temporary one):
 # ngspice runs rc.sp for good binary and ascii files, then copies are cut and garbled here.
 # The tests run this at the start of each session, so no waveform is kept in the repository.
 set -e
