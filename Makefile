@@ -1,6 +1,6 @@
 # Itarix: build what needs building, run the main job, and the tests.
-#   make         the PRBS includes, then the eye at typical: its figures and docs/eye.png
-#   make plots   also the transimpedance curves at typical, docs/zt.png
+#   make         the PRBS includes, then the eye at typical: its figures and doc/eye.png
+#   make plots   also the transimpedance curves at typical, doc/zt.png
 #   make test    pytest, then `signoff run` on each configuration in signoff/
 #   make sim BENCH=ac CORNER=tt    one bench at one corner, while working
 PYTHON ?= python3
@@ -20,11 +20,11 @@ $(INCLUDES) &: itarix/prbs.py
 
 eye: includes
 	signoff sim signoff/itarix.toml eye --corner tt
-	$(PYTHON) benches/post.py eye build/signoff/itarix.sim.eye/spec/eye/tt --plot docs/eye.png
+	$(PYTHON) benches/post.py eye build/signoff/itarix.sim.eye/spec/eye/tt --plot doc/eye.png
 
 plots: eye
 	signoff sim signoff/itarix.toml ac --corner tt
-	$(PYTHON) benches/post.py ac build/signoff/itarix.sim.ac/spec/ac/tt --plot docs/zt.png
+	$(PYTHON) benches/post.py ac build/signoff/itarix.sim.ac/spec/ac/tt --plot doc/zt.png
 
 test: pytest signoff
 

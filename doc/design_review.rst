@@ -4,7 +4,7 @@ Second review of the plan: cases and how the project answers them
 Cases from the second review of the Itarix plan (read from the plan and the specification; nothing
 was simulated for the review). Each case that held for the plan is entered here with the bench or
 test that now shows it, and its state. Figures are from the schematic, in the run named in
-docs/review.md.
+doc/review.md.
 
 1. Start-up settling judged against its own end
 -----------------------------------------------

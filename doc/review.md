@@ -2,7 +2,7 @@
 
 For each finding of the design review of the plan (R1 to R10), the bench figure or test that shows
 it handled, its value and its state. Every value is from the transistor-level schematic, in the run
-of `.ci/run` named in the README (the same figures as docs/results.md); the extra figures that a
+of `.ci/run` named in the README (the same figures as doc/results.md); the extra figures that a
 bench prints beside its row are read from that run's logs under build/signoff/itarix/spec/.
 
 | # | finding | shown by | value (schematic) | state |
@@ -16,4 +16,4 @@ bench prints beside its row are read from that run's logs under build/signoff/it
 | R7 | symmetry pair above 1.5 V at overload | vce row (1 mApp records, both ranges) | vce row 1.63 to 1.75 V, set by the tia's cascode and emitter follower; behind them the sym pair's vs-side transistor reaches 1.52 V at ff_hot on the low tia output level (1.518 V in the 1.9 Gb/s record from the mean, read from the ff_hot headroom records of the sign-off run) | open: vce row missed (pending), the sym pair 20 mV over too |
 | R8 | no room for the tia's up-swing at ss_cold | duty row at ss_cold; headroom prints `x_room_min_v` (own row x_room) | duty 43.9 % at ss_cold (row 47 to 53); least vdd - X 0.154 V at ss_cold (own row >= 0.1) | open: duty missed at ss_cold (pending) |
 | R9 | emitter-follower slew breaks the duty cycle | duty row at every corner | 49.1 / 49.7 / 43.9 / 48.7 / 49.3 % (tt, ss_hot, ss_cold, ff_cold, ff_hot); the follower's pull-down is 4.5 mA | met but at ss_cold, where the cause is R8's, not slew |
-| R10 | transimpedance margin and temperature | zt row at ff_cold and ff_hot | 78.7 dBohm at ff_cold, 75.9 at ff_hot (row 74; plan >= 76 at the worst corner) | met; the plan's 76 dBohm aim missed by 0.1 dB at ff_hot (the sym x cml gain does not track rsil, docs/failures.md) |
+| R10 | transimpedance margin and temperature | zt row at ff_cold and ff_hot | 78.7 dBohm at ff_cold, 75.9 at ff_hot (row 74; plan >= 76 at the worst corner) | met; the plan's 76 dBohm aim missed by 0.1 dB at ff_hot (the sym x cml gain does not track rsil, doc/failures.md) |
