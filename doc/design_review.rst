@@ -1,43 +1,134 @@
-Second review of the plan: cases and how the project answers them
-=================================================================
+==========================================================================
+design_review.rst  review findings and what covers each
+==========================================================================
 
-Cases from the second review of the Itarix plan (read from the plan and the specification; nothing
-was simulated for the review). Each case that held for the plan is entered here with the bench or
-test that now shows it, and its state. Figures are from the schematic, in the run named in
-doc/review.md.
+1. Findings
+===========
 
-1. Start-up settling judged against its own end
------------------------------------------------
+The plan was reviewed twice before design work, by reviewers who had only the requirements and the
+plan and worked concrete cases through it by hand: R1 to R10 on the first plan, R11 to R15 on the
+headroom redesign and the drawn core. A third set of cases (C1 to C3) came from a later reading of
+the first-cut benches. Nothing was simulated in the reviews. The table below gives, for each
+finding, the failing case, its severity, the fix or the reason for none, and the bench, row or test
+that covers it. Figures in the last column are from the run named in section 2.
 
-*Held for the plan.* The plan's start-up figure compared the output with its own final value. A
-loop that never leaves a rail (for example the signal sink fully on in the dark, so the output sits
-flat and limited) ends flat too, and would have read as settled within microseconds; a lock-up
-would pass the same way, and the other transient benches start from ``.op`` and never see it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
 
-*Now.* ``benches/startup.sp`` finds the dark ``.op`` at full supply first, in each range, and the
-post step (``benches/post.py startup``) measures settling to within 1 mV of that operating point.
-A record that does not end within 1 mV of it gives no figure and fails the run. State: fixed.
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - R1
+     - The kit gives every npn13G2 a 10 % area sigma at any Nx, so a bipolar integrator pair gives
+       about 11 mV of output offset at 3 sigma (limit 1.5 mV), and a quarter of the seeds rail a
+       +-4 mV bleed.
+     - high
+     - MOS integrator pair sized by Avt; a steered trim sink on the dummy input of +-27 mV at the
+       tia output, both signs.
+     - Row offset (30 fixed seeds at tt) and ``make mismatch`` (ss_hot, ff_cold); the offset
+       bench prints ``trim_used``. State: see section 2.
+   * - R2
+     - An integrator feeding the npn sink's base draws its own offset and rails at a 500 uA mean.
+     - high
+     - The integrator drives MOS gates only.
+     - The duty bench prints ``sink_ua`` and ``vint_v`` at the 1 mApp mean. State: see section 2.
+   * - R3
+     - Start-up takes 0.5 to 1.5 ms at the integrator's slew rate, and the dark corner falls to
+       2 kHz.
+     - high
+     - Slew boost outside a dead zone; the trim path sets the dark corner.
+     - Row startup (1 us ramp), own row ``startup_slow`` (1 ms ramp); the ac bench prints
+       ``f_low_dark_khz``. State: see section 2.
+   * - R4
+     - The noise budget added to 440 to 490 nA with the dummy's noise in full.
+     - high
+     - The dummy's output is low-passed; noise budgeted at ff_cold.
+     - Row noise at every corner; the noise bench prints the signal tia's, the dummy's and the
+       rest's shares.
+   * - R5
+     - 22 fF of clamp capacitance across Rf gives 1.5 to 2.3 GHz at ss_hot.
+     - high
+     - Clamp sized for the current beyond Rf's; at most 10 fF across Rf.
+     - Rows bw and bw_1g9 at ss_hot.
+   * - R6
+     - A loop gain that crosses unity three times is judged at its first crossing only.
+     - medium
+     - The stab bench sweeps to 200 GHz and takes the worst margin of every crossing.
+     - Row tia_stability; ``tests/test_loop.py::test_worst_of_three_crossings``.
+   * - R7
+     - At 1 mApp the sym pair's off collector rises to vdd and sees 1.9 to 2.2 V.
+     - high
+     - A common-mode load carries the tail; the differential loads drop 0.16 V.
+     - Row vce (the headroom bench names the worst device).
+   * - R8
+     - vdd - 2 Vbe leaves no room for the tia's up-swing at ss_cold.
+     - high
+     - Q1 at low density, most of its current from a pmos source; X held below vdd - 0.1 V.
+     - Row duty at ss_cold; own row x_room.
+   * - R9
+     - A 1 mA follower pull-down slews the 120 fF output in 100 ps and gives 41 % duty.
+     - high
+     - Follower pull-down of at least 3 mA (4.5 mA drawn).
+     - Row duty at every corner.
+   * - R10
+     - gm times rppd stages lose 2.4 dB at ff_hot, so the planned 78 dBohm lands near 74.
+     - medium
+     - sym and cml gains set by rppd over rsil; 79 dBohm at typical.
+     - Row zt at ff_cold and ff_hot.
+   * - R11
+     - At ss_cold in the 1.9 Gb/s range the clamps need 1.10 V against the follower's 0.80 V
+       window, so resized clamps cannot hold Q3 under 1.5 V.
+     - high
+     - The follower's collector follows its emitter (see doc/failures.md, headroom redesign).
+     - Rows vce and vce_dark_start at every corner, both ranges.
+   * - R12
+     - An AGC driven from the slow sink level leaves acquisition to the clamp, with X at 2.22 V
+       and Q2 at 1.48 V.
+     - high
+     - No AGC from the sink level; the headroom bench follows the acquisition from the dark.
+     - The headroom bench's dark-start records; row bw_1g9 at ss_hot.
+   * - R13
+     - An AGC raises the tia's loop gain by 12 to 19 dB at a 500 uA mean, about 37 deg left.
+     - high
+     - The tia's margin is read at 0, 250 and 500 uA mean, both ranges, whatever the design.
+     - Row tia_stability over the three means and both ranges.
+   * - R14
+     - The plan's sym fix had the wrong sign, and at ss_cold the collectors already sit at the
+       bases.
+     - high
+     - Sign corrected; the sym collectors' common mode referred to the lifted dummy level.
+     - Row vce at ff_hot (sym pair) and duty at ss_cold.
+   * - R15
+     - The kit's LVS deck extracts schottky_nbl1 as fixed units with m and no Nx, so Nx clamps
+       fail to match.
+     - medium
+     - Clamps written as Nx 1 units with m; Magic's capacitance mapped by net name.
+     - LVS of the core in signoff/core.toml; rows bw and bw_1g9 on the extracted core.
+   * - C1
+     - A start-up figure judged against its own end passes a lock-up.
+     - high
+     - The startup bench finds the dark operating point first and settles against it; a record
+       that does not end within 1 mV of it fails.
+     - Rows startup and ``startup_slow``.
+   * - C2
+     - Light arriving from the dark drives the whole 1 mA into Rf and the clamp, and the follower
+       passes 1.5 V.
+     - high
+     - The headroom bench starts from the dark operating point in both ranges.
+     - Own row vce_dark_start.
+   * - C3
+     - Dividing each run's width by its bits lets long runs dilute pulse-width distortion (54 %
+       reads 52.8 %).
+     - medium
+     - ``itarix/duty.py`` gives 100 (1 + h) / (2 + h + l) and fails on a missing, extra or
+       reversed crossing.
+     - ``tests/test_duty.py`` (the 54 % case and the crossing faults).
 
-2. Light arriving from the dark exceeds the collector-emitter limit
--------------------------------------------------------------------
+2. State
+========
 
-*Held for the plan.* The headroom record of the plan started from the mean's operating point, where
-the loop has already removed the mean. Light that arrives from the dark (signal sink off) drives the
-whole 1 mA into Rf and the clamp on every '1' until the slow loop acquires, and the emitter
-follower's collector-emitter voltage passes 1.5 V.
-
-*Now.* ``benches/headroom.sp`` runs four 30-bit 1 mApp records: from the mean's and from the dark
-operating point, in both ranges (``Ilead`` takes the mean off during the lead when
-``dark_start=1``). The circuit still misses: the emitter follower reaches more than 1.5 V, most of
-all from the dark start. State: still open, listed in signoff/pending (row ``vce``).
-
-3. The duty-cycle formula diluted pulse-width distortion
---------------------------------------------------------
-
-*Held for the plan.* Dividing each run's width by its number of bits before averaging lets long runs
-hide a fixed pulse-width error: 54 % on a lone '1' read as 52.8 % on PRBS7.
-
-*Now.* ``itarix/duty.py`` averages each run's width less its sent bits (h for high runs, l for low)
-and gives 100 (1 + h) / (2 + h + l); a crossing missing, extra or in the wrong direction against the
-sent pattern is an error, and no figure is given. ``tests/test_duty.py`` holds the review's case
-(every high run 0.08 UI long reads 54.0 %) and the missing, extra and swapped cases. State: fixed.
+The state of each finding after the latest run is given in the README's results table and in
+doc/results.md, both generated from the same sign-off run.
