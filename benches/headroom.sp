@@ -1,35 +1,47 @@
 Itarix headroom: the largest collector-emitter voltage of any npn13G2
-* Four records of 30 bits of 1 mApp PRBS7 at 3.5 Gb/s: from the mean's operating point and from the
-* dark operating point (the loop not yet acquired), in both ranges. The first point of each
-* dark-start record is the dark operating point. benches/post.py headroom reads every node voltage,
-* lists every npn13G2 of the netlist and prints vce_max_v.
+* ------------------------------------------------------------------------------------------------
+* headroom.sp: 1 mApp records from the mean and from the dark, both ranges
+* ------------------------------------------------------------------------------------------------
 .include ../spice/core.sp
 .include ../spice/dummy.sp
 .include ../spice/itarix.sp
 .param startup_ramp=0 dark_start=0
 .include env.inc
 .include prbs7_1m_30.inc
+.include prbs7_1m_acq.inc
 .control
-* Each record starts from a fresh operating point (reset): started from the state a record ends in,
-* the 1.9 Gb/s operating point did not converge at ss_cold.
+* Every npn13G2 terminal, the supply, X and the loop's state, saved again after each reset;
+* post.py fails on a missing node. An explicit save line, so that signoff maps the names on
+* the extracted core.
+save v(rate_s) v(in) v(outn) v(outp) v(vdd) v(xdut.in_d) v(xdut.sn) v(xdut.sp) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xbias.ga) v(xdut.xbias.gr1) v(xdut.xbias.gr2) v(xdut.xbias.qc) v(xdut.xbias.qt) v(xdut.xcml.ea) v(xdut.xcml.eb) v(xdut.xcore.vs) v(xdut.xcore.xdum.od) v(xdut.xcore.xdum.xt.c1) v(xdut.xcore.xdum.xt.vb2) v(xdut.xcore.xdum.xt.x) v(xdut.xcore.xsym.eda) v(xdut.xcore.xsym.edb) v(xdut.xcore.xsym.esa) v(xdut.xcore.xsym.esb) v(xdut.xcore.xsym.ld) v(xdut.xcore.xsym.ls) v(xdut.xcore.xtia.c1) v(xdut.xcore.xtia.vb2) v(xdut.xcore.xtia.x) v(xdut.xloop.vint) v(xdut.xloop.dsk)
 set filetype=binary
 op
 let vr = v(rate_s)
 set vrs = "$&vr"
+
+* from the mean's operating point: 30 bits
 tran 2p 11n
-write hr_mean_r35.raw all
+write hr_mean_r35.raw
 reset
+save v(rate_s) v(in) v(outn) v(outp) v(vdd) v(xdut.in_d) v(xdut.sn) v(xdut.sp) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xbias.ga) v(xdut.xbias.gr1) v(xdut.xbias.gr2) v(xdut.xbias.qc) v(xdut.xbias.qt) v(xdut.xcml.ea) v(xdut.xcml.eb) v(xdut.xcore.vs) v(xdut.xcore.xdum.od) v(xdut.xcore.xdum.xt.c1) v(xdut.xcore.xdum.xt.vb2) v(xdut.xcore.xdum.xt.x) v(xdut.xcore.xsym.eda) v(xdut.xcore.xsym.edb) v(xdut.xcore.xsym.esa) v(xdut.xcore.xsym.esb) v(xdut.xcore.xsym.ld) v(xdut.xcore.xsym.ls) v(xdut.xcore.xtia.c1) v(xdut.xcore.xtia.vb2) v(xdut.xcore.xtia.x) v(xdut.xloop.vint) v(xdut.xloop.dsk)
 alter vrate dc = 0
 tran 2p 11n
-write hr_mean_r19.raw all
+write hr_mean_r19.raw
+
+* from the dark operating point: 30 bits, then the mean with bursts of bits until the loop has
+* taken the mean (20 to 30 us after the light starts)
+* Every record starts from a fresh operating point: from the state a record ends in, the 1.9 Gb/s
+* operating point did not converge at ss_cold.
 alterparam dark_start=1
 reset
+save v(rate_s) v(in) v(outn) v(outp) v(vdd) v(xdut.in_d) v(xdut.sn) v(xdut.sp) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xbias.ga) v(xdut.xbias.gr1) v(xdut.xbias.gr2) v(xdut.xbias.qc) v(xdut.xbias.qt) v(xdut.xcml.ea) v(xdut.xcml.eb) v(xdut.xcore.vs) v(xdut.xcore.xdum.od) v(xdut.xcore.xdum.xt.c1) v(xdut.xcore.xdum.xt.vb2) v(xdut.xcore.xdum.xt.x) v(xdut.xcore.xsym.eda) v(xdut.xcore.xsym.edb) v(xdut.xcore.xsym.esa) v(xdut.xcore.xsym.esb) v(xdut.xcore.xsym.ld) v(xdut.xcore.xsym.ls) v(xdut.xcore.xtia.c1) v(xdut.xcore.xtia.vb2) v(xdut.xcore.xtia.x) v(xdut.xloop.vint) v(xdut.xloop.dsk)
 alter vrate dc = $vrs
-tran 2p 11n
-write hr_dark_r35.raw all
+tran 2p 40.02u 0 20n
+write hr_dark_r35.raw
 reset
+save v(rate_s) v(in) v(outn) v(outp) v(vdd) v(xdut.in_d) v(xdut.sn) v(xdut.sp) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xbias.ga) v(xdut.xbias.gr1) v(xdut.xbias.gr2) v(xdut.xbias.qc) v(xdut.xbias.qt) v(xdut.xcml.ea) v(xdut.xcml.eb) v(xdut.xcore.vs) v(xdut.xcore.xdum.od) v(xdut.xcore.xdum.xt.c1) v(xdut.xcore.xdum.xt.vb2) v(xdut.xcore.xdum.xt.x) v(xdut.xcore.xsym.eda) v(xdut.xcore.xsym.edb) v(xdut.xcore.xsym.esa) v(xdut.xcore.xsym.esb) v(xdut.xcore.xsym.ld) v(xdut.xcore.xsym.ls) v(xdut.xcore.xtia.c1) v(xdut.xcore.xtia.vb2) v(xdut.xcore.xtia.x) v(xdut.xloop.vint) v(xdut.xloop.dsk)
 alter vrate dc = 0
-tran 2p 11n
-write hr_dark_r19.raw all
+tran 2p 40.02u 0 20n
+write hr_dark_r19.raw
 .endc
 .end

@@ -1,6 +1,6 @@
 """Figures that a deck cannot measure itself, read from the raw files it wrote in its run folder.
 
-    python3 benches/post.py ac|eye|duty|headroom|startup|noise|offset|check [folder] [--plot PNG]
+    python3 benches/post.py ac|eye|duty|headroom|startup|startup_ms|noise|offset|check [folder] [--plot PNG]
 
 The folder defaults to $SIGNOFF_DIR. Each figure is printed as 'name = number'. Every kind first
 checks the run's log for an operating point that did not converge ('check' does only that).
@@ -8,6 +8,7 @@ Anything missing, unreadable or undecided raises, so the run fails and no figure
 """
 import glob
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -108,34 +109,62 @@ def _deck(folder):
     return text + (cells.read_text() if cells.exists() else "")
 
 
+ACQUIRED_MV = 25    # a tenth of the limited output swing at 1 mApp from the dark
+
+
+def acquired(name, t, v):
+    """A dark-start record counts only if the DC loop has taken the mean by its end: the output
+    averaged over the last microsecond of held mean light is back near the dark offset."""
+    hold = (t > t[-1] - 1.1e-6) & (t < t[-1] - 0.1e-6)
+    first = t < 10e-9
+    if t[-1] < 5e-6 or not hold.any():
+        raise SystemExit(f"{name}: {t[-1] * 1e6:.3g} us is too short to show the loop's acquisition")
+    mean = lambda m: float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0])) * 1e3
+    start, end = mean(first), mean(hold)
+    show(f"acq_start_{name[-3:]}_mv", start)
+    show(f"acq_end_{name[-3:]}_mv", end)
+    if abs(end) > ACQUIRED_MV:
+        raise SystemExit(f"{name}: the output still averages {end:.1f} mV at the end: the DC loop has not "
+                         "taken the mean within the record")
+
+
 def headroom(folder):
     text = _deck(folder)
     top = next(line for line in text.splitlines() if line.lower().startswith("xdut "))
     devices = netlist.npn_instances(text, top)
-    worst, rooms = {}, {}
+    worst, rooms, where = {}, {}, {}
     for name in ("hr_mean_r35", "hr_mean_r19", "hr_dark_r35", "hr_dark_r19"):
         p = raw.last(folder / f"{name}.raw", "Transient")
         volt = lambda node: np.zeros(p.points) if node == "0" else p[f"v({node})" if f"v({node})" in p.data else node]
-        best = (-1e9, "")
+        t = p["time"]
+        best = (-1e9, "", 0.0)
         for dev, c, b, e in devices:
-            vce = float(np.max(volt(c) - volt(e)))
-            best = max(best, (vce, dev))
+            vce = volt(c) - volt(e)
+            k = int(np.argmax(vce))
+            best = max(best, (float(vce[k]), dev, float(t[k])))
         worst[name] = best[0]
-        print(f"* {name}: largest VCE {best[0]:.4f} V at {best[1]} ({len(devices)} npn13G2)")
+        where[name] = best[1:]
+        print(f"* {name}: largest VCE {best[0]:.4f} V at {best[1]}, {best[2] * 1e9:.4g} ns ({len(devices)} npn13G2)")
         show(f"vce_{name}_v", best[0])
-        room = float(np.min(volt("vdd") - volt("xdut.xcore.xtia.x")))
+        x = "xdut.xcore.xtia.x" if "v(xdut.xcore.xtia.x)" in p.data else "xdut.xcore.xtia_x"  # extracted core
+        room = float(np.min(volt("vdd") - volt(x)))
         rooms[name] = room
         show(f"x_room_{name}_v", room)
+        if "_dark_" in name:
+            acquired(name, t, p["v(outp)"] - p["v(outn)"])
     lane, value = lanes.worst(worst, larger_is_better=False)
+    print(f"* worst device: {where[lane][0]} in {lane}")
     show("vce_max_v", value)
     dark = {k: v for k, v in worst.items() if "_dark_" in k}
     show("vce_dark_start_v", lanes.worst(dark, larger_is_better=False)[1])
     show("x_room_min_v", lanes.worst(rooms, larger_is_better=True)[1])
 
 
-def startup(folder):
+def startup(folder, from_ramp_end=False):
     """Settling to within 1 mV of the dark operating point of the same corner and range; a record
-    that ends outside that band (a lock-up, or a loop still slewing) is a failure, not a figure."""
+    that ends outside that band (a lock-up, or a loop still slewing) is a failure, not a figure.
+    With from_ramp_end, the time counts from where the recorded supply v(vsup) first reaches its
+    final value, and output that is already settled by then counts as 0 us."""
     times = {}
     for rng in ("r35", "r19"):
         op = raw.last(folder / f"startup_op_{rng}.raw", repeated="number")
@@ -148,8 +177,19 @@ def startup(folder):
         if off[-1]:
             raise SystemExit(f"{rng}: the output ends {(v[-1] - target) * 1e3:.2f} mV from the dark operating "
                              "point: not settled")
+        start = 0.0
+        if from_ramp_end:
+            supply = p["v(vsup)"]
+            top = np.nonzero(supply >= supply[-1] * (1 - 1e-4))[0]
+            if supply[-1] < 1.0 or supply[0] > 0.1 * supply[-1] or top[0] == 0:
+                raise SystemExit(f"{rng}: the recorded supply does not ramp up from 0")
+            start = float(t[top[0]])
+            show(f"ramp_end_{rng}_us", start * 1e6)
         last = np.nonzero(off)[0]
-        times[rng] = float(t[last[-1] + 1] if len(last) else t[0]) * 1e6
+        settled = float(t[last[-1] + 1] if len(last) else t[0])
+        if from_ramp_end:
+            show(f"settle_from_0_{rng}_us", settled * 1e6)
+        times[rng] = max(settled - start, 0.0) * 1e6
         show(f"settle_{rng}_us", times[rng])
     lane, value = lanes.worst(times, larger_is_better=False)
     show("settle_us", value)
@@ -183,7 +223,7 @@ def noise(folder):
     groups = {"tia": 0.0, "dummy": 0.0, "rest": 0.0}
     for n in devices:
         value = float(p[n][0]) ** 2
-        key = "tia" if ".xcore.xtia." in n else "dummy" if ".xcore.xdum." in n else "rest"
+        key = "tia" if re.search(r"\.xcore\.xtia[._]", n) else "dummy" if re.search(r"\.xcore\.xdum[._]", n) else "rest"
         groups[key] += value
     total = float(p["v(onoise_total)"][0])
     found = np.sqrt(sum(groups.values()))
@@ -212,7 +252,8 @@ def main():
     folder = Path(args[1] if len(args) > 1 else os.environ["SIGNOFF_DIR"])
     converged(folder)
     {"ac": lambda f: ac(f, plot), "eye": lambda f: eye_figures(f, plot), "duty": duty_figures, "headroom": headroom,
-     "startup": startup, "noise": noise, "offset": offset_figure, "check": lambda f: None}[kind](folder)
+     "startup": startup, "startup_ms": lambda f: startup(f, from_ramp_end=True), "noise": noise,
+     "offset": offset_figure, "check": lambda f: None}[kind](folder)
 
 
 if __name__ == "__main__":

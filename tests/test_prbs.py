@@ -32,3 +32,24 @@ def test_bench_includes_match_generator():
     for path, (high, count, dark_start, comment) in prbs.INCLUDES.items():
         text = prbs.include_text(path, high, prbs.prbs(7, count), None, comment, dark_start)
         assert (root / path).read_text() == text, f"{path} differs from its generator: run python3 -m itarix.prbs"
+
+
+def test_bursts_hold_between_and_carry_the_bits():
+    t, v = prbs.bursts(3, 5, 1e-6, 1e-3, 0.5e-3, 10e-9)
+    assert np.all(np.diff(t) > 0)
+    assert v[0] == v[1] == 0.0
+    assert set(np.round(v[2:] / 1e-3, 9)) <= {0.0, 0.5, 1.0}
+    held = (t > 10e-9 + 0.5e-6) & (t < 10e-9 + 0.9e-6)
+    assert np.all(v[held] == 0.5e-3)
+    # the bursts continue one sequence: edges between 1 mA and 0 match the bits' transitions
+    bits = prbs.prbs(7, 15)
+    flips = sum(bits[k] != bits[k - 1] for k in range(1, 15) if k % 5)
+    inside = sum(1 for a, b in zip(v[:-1], v[1:]) if {a, b} == {0.0, 1e-3})
+    assert inside == flips
+
+
+def test_acquisition_include_matches_generator():
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    for path, args in prbs.ACQUISITION.items():
+        assert (root / path).read_text() == prbs.acquisition_text(*args), f"{path} differs: run python3 -m itarix.prbs"

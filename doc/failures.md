@@ -141,3 +141,181 @@ the trim reference `ntb` (0.35 against 0.19 V). 0.1 uA keepers on both fixed nei
 ac and stab at ss_cold and startup at ff_cold even with rshunt 1e11: reverted. The solution is well
 defined; the solver's path to it is not. Open: rshunt=1e11 stays; the next try steps rshunt one
 decade at a time and reads which block changes state.
+
+## Loop margins and operating points at the added stab cases
+
+### vcc_ef regulator: margin at light load (fixed)
+Seen: 15.6 to 23 deg at the five corners with no load on vcc_ef but its divider (bias block alone,
+stab bench), against 67 to 70 deg in the chip with the two followers' ~9 mA, and 70 to 72 deg at
+12 mA. At tt the margin is 17.7, 23.7, 32.9, 49.2 and 60.8 deg at 0, 50 uA, 200 uA, 1 mA and 3 mA
+(first-cut circuit, signoff sim at tt).
+Cause: the Miller capacitor across the pass device splits the poles only while the pass device
+has gm. With ~43 uA in it, the output pole on the 60 pF decoupling falls to a few MHz, below the
+5 MHz crossing.
+Fix: a 1.5 mA floor load on vcc_ef inside bias (XRbl, about 1 kohm at 1.5 V): 53.2 to 57.0 deg at the five
+corners with nothing else on vcc_ef (stab bench on the circuits of 05:29, schematic).
+
+### sym common-mode loop: margin at ff_cold (partly fixed)
+Seen: 33.7 to 36.6 deg at ff_cold, and 43.2 deg at tt in the 1.9 Gb/s range at 500 uA mean
+(stab bench on the redesigned sym of 04:06); at ss_cold the loop is railed in every case (|T| at
+most -52 dB), so it has no margin to read there.
+Fix: the Miller capacitor XCcm 2 -> 4 pF: 51.5 deg at ff_cold and 61.9 deg at tt (sym of 05:07).
+Open: at ss_cold the loop is still railed in every case, and at ss_hot the 3.5 Gb/s dark case peaks
+at -17.5 dB without crossing unity; under the first railing rule (-20 dB) that case left the row
+without a figure. The rule is now -6 dB (a gain margin of 6 dB or more with no crossing), which
+leaves ss_cold alone without a figure.
+
+### tia at a 250 uA mean: no operating point at ff_cold and ss_cold (converges on the redesign)
+Seen: with the tia also read at a 250 uA mean (R13), the 1.9 Gb/s operating point did not converge
+at ss_cold and ff_cold (first cut), and at ff_cold on the redesigned circuits as they stood near 04:20 (it
+converged at ff_cold on those of 04:50, and at all five corners on those of 05:29); ngspice fell back to
+its transient start-up, which failed. Because a command bench fails whole, every stab row lost its
+figure at those corners. At ss_cold on the first cut, from a fresh start each: 100 uA failed, 150
+and 200 uA converged, 225 to 250 uA failed, 260 uA and up converged.
+Attempts: (1) stepping the mean down from 300 uA without a reset: failed at 270 and 255 uA;
+(2) itl1=1000 with 100 gmin and 100 source steps: failed at every failing mean; (3) a 300 us
+transient from the 300 uA operating point with the mean ramped to 250 uA, then `op`: the op did
+not start from the transient's end and failed.
+Fix so far: the 250 uA cases run as their own bench (stab_mid, rows tia_stability_mid and
+symcm_stability_mid), so that the locked rows keep their figures should it fail again.
+
+### Crossed corners: operating points that do not converge (open)
+Seen on the first cut (doc/crossed_corners.md): no operating point in ac, headroom and stab at
+ff_cold_rcw (ff devices, wcs resistors and capacitors, 2.625 V, -40 C), and 'timestep too small' in
+the signal tia's follower 14.8 us into the startup record; no operating point in ac at ss_cold_rcb
+and 'timestep too small' in the tia's input transistor in startup there.
+Fix: open; kept in the crossed-corner table.
+
+## Core layout
+Figures from the drawn core (layout/core.py, `make layout`), by `signoff run` on a scratch
+configuration whose schematic is spice/ as frozen at 04:07 without its wire estimates, and by
+`signoff sim build/handoff/itarix.core.toml BENCH --corner tt` on the extracted core.
+
+A closed substrate tap ring joined every net. The kit's KLayout LVS deck gave one net for all the
+labels. Cause: the deck takes a Schottky's substrate terminal from the extent of the p+ tap polygon
+that covers it; a closed ring is one polygon whose extent covers the whole core, so every contact
+inside landed on that terminal. Fix: the ring's four sides are separate tap diffusions, joined in
+Metal1 only.
+
+DRC at the npn13G2 bases: 16 M2.b and 3 M1.b. Cause: the via pads on the 0.24 um base bar came within
+0.16 um of the emitter's Metal1 and Metal2. Fix: the base via sits on the bar alone and the pads above
+it are moved 0.1 um away from the emitter.
+
+DRC latch-up and spacing rules: LU.d1 at the clamps, LU.b at the small nmos, LU.a at the 600 um
+common-mode load pmos, TGO.e between clamps, NBL.b between two well taps, and off-grid bars.
+Cause: the Schottky PCell contacts its tap ring on two sides only, so at Nx 4 and 8 the other sides
+reach past 6 um from a contact; the small nmos had no substrate tie within 20 um, and the 25 um
+fingers of the load pmos had one well tie at a corner; clamps 0.76 um apart (0.86 um asked); two
+ntap1 cells 1.0 um apart (their nBuLay asks 1.5 um); 143/3 um bars off the 5 nm grid. Fix: contacts
+and Metal1 along the Schottky ring's long sides, a tie beside every MOS (two at mid-height for a well
+over 15 um wide), wider spacing, bar lengths rounded to the grid.
+
+LVS found vdd joined to gnd through a pmos well. Cause: in the mirrored signal stage the cascode-shift
+resistor's end lay inside the well of the pmos beside it (the well ties are always drawn on the
+left, so the mirror image is not symmetric). Fix: the resistor starts 3 um further out.
+
+Magic joined vdd, gnd and the follower wells. Cause: the ntap1 and ptap1 PCells carry text labels,
+and Magic joins like-named labels. Fix: layout/extract.py clears the PCells' labels before Magic
+reads the flattened layout.
+
+The first floorplan cost 1.6 GHz of bandwidth (ac at tt on the first-cut circuit: 3.61 GHz extracted
+against 5.23 GHz on the schematic), with 56 fF on X, 47 fF on in and 270 fF on vs. Cause: a track
+order by stage rather than by row, so the X stubs ran beside the vdd stubs across the channel, X's
+track crossed the damping block, and the two X tracks lay side by side (26 fF). Fix: tracks ordered
+by the row that holds their pins, X at the inner end of each stage's damping chain, resistor blocks
+folded so that their joints sit at one end, and quiet tracks between the two X tracks and between in
+and in_d. The same circuit then gave 4.72 GHz.
+
+The 1.9 Gb/s bandwidth fell to 1.11 GHz on the frozen topology (schematic 2.47 GHz). Cause: the range
+switch Msw sat in row B far from the feedback block, and its source and drain stubs ran side by side
+across the channel (31 fF from sw to out); with the switch open, Rf2 then lies across Rf1 above
+about 2 GHz. Fix: Msw above the feedback block next to the bars' sw ends, and sources and drains of
+every multi-finger MOS joined on Metal2 straps with a stub at every fourth finger (sw to out 6 fF).
+With X's tracks moved to the channel's edge next to row B and the clamps placed right above Q1,
+X came to 21 fF and in to 28 fF.
+
+Noise on the extracted core stays above its limit (open). At tt, with the values of spice/ at 05:00,
+noise is 468 nA on the extracted core, 393 nA with the same devices and no wiring capacitance, and
+372 nA on the schematic. Spreading the feedback bars from 1.6 to 3 um raised it to 488 nA, and
+taking the 5.8 fF between in and out out of the netlist raised it too, so it follows the loop's
+response above the band rather than one capacitance; the tia's damping was set against the
+schematic's wire estimates.
+
+The first planted layout fault was not caught: it wired the second Rf1 bars of the two stages into
+each other's chains, but the bars are equal, so the netlist did not change. Fix: the planted fault
+trades only the bars' right-hand wires, which joins each feedback resistor to the other stage's
+output.
+
+## Headroom redesign
+
+The first cut missed vce (1.75 V, the cascode at ss_cold), vce_dark_start (1.74 V, the follower on
+light from the dark) and duty (43.9 % at ss_cold), and the sym pair sat at 1.52 V at ff_hot. Three
+attempts followed, each on the whole chip. Attempt 1 and the sizing sweeps inside attempts 2 and 3
+ran the project's bench decks on scratch copies of the cells with the sign-off settings; the
+figures marked (signoff sim) come from `signoff sim build/h1.toml BENCH --corner C`. The headroom
+bench's dark-start records now run 40 us, so they cover the DC loop's acquisition (see below).
+
+### Attempt 1: follower collector held at out + |Vgs| (rejected)
+Q3's collector on its own node, fed by a 6 mA hv pmos source and held at `out` + |Vgs| by a 400 um
+hv pmos follower whose gate is `out`; the cascode base buffered, the X floor added, the clamps as
+unit devices, Q1 in halves. The tia's devices then stayed at or below 1.47 V at tt, ss_cold and
+ff_hot (30-bit records), but duty fell to 43.5 % at tt and the 1 mApp eye closed at ss_cold.
+Cause: the collector node carries about 0.8 pF, mostly the follower's junctions, and the source
+only 1.5 mA more than the follower's standing current. On light-off edges Q3 drains the node and
+saturates (VBC 0.87 V) for about 1.2 ns, which loads X and sags the cascode base. The follower's
+gate also slowed the light-on edges by 13 ps by itself. Variants, duty at tt: follower bulk on vdd
+44.4 %, 10 mA source 44.3 %, pull-down 3.5 mA 41.1 %, 150 ohm pull-up in place of the source
+45.8 %, a 40 um follower with a x10 nmos mirror broke the eye. Sources large enough to track
+(about 9 mA a stage) do not fit the 80 mW row.
+
+### Attempt 2: stiff 1.5 V collector rail, buffered cascode base, X floor, sym loop
+With Q3's collector on a stiff rail, its saturation on '0' bits costs no duty: vcc_ef at 1.5 V gave
+49.05 / 44.5 / 49.4 % at tt / ss_cold / ff_hot against 49.1 / 43.9 / 49.7 % at 1.75 V. So vcc_ef
+became 1.5 V (1.44 x Vbg). A 2 Vbe replica at X - 0.15 V was not taken: the follower's lowest
+emitter level is set by the X floor, 0.11 to 0.18 V at every corner, not by Vbe, and the replica
+would sit at 1.64 V at ss_cold (VCE 1.46 V) against 1.33 V for the fixed rail. The cascode base is
+vcas less a resistor drop, buffered by a matched hv pmos follower pair (240 uA), and an npn floor
+(base vcas, collector vcc_ef) holds X up on light-on edges. In sym, a two-stage loop sets the
+collectors' mean 0.41 V above the lifted dummy level through a pmos load beside the common-mode
+resistor. It rails on purpose at ss_cold, where the collectors cannot reach that level below vdd.
+Below about 0.3 V the cml's off side at ff_hot exceeds 1.45 V; above about 0.5 V the sym pair's does.
+Figures (scratch decks, 30-bit records): largest VCE 1.43 V over the five corners, the operating
+points converged at all five, duty as above, power 71.0 mW at tt, zt 78.5 dBohm and bw
+5.15 GHz at tt, 3.33 GHz at ss_hot.
+Failed: noise, 539 nA at ff_hot and 461 nA at ff_cold. Cause: each schottky_nbl1 unit brings its
+own substrate pnp, and the kit's flicker model for it adds per unit. With the same dark-side clamp
+as one Nx 8 device the total is 426 nA at ff_hot. As eight Nx 1 units it is 539 nA, whether they
+are written with m=8 or as eight instances. gmin 1e-18 only moves it to 508 nA, and nulling the
+input's dark offset with a test current did not lower it.
+
+### Attempt 3: clamp counts for noise, acquisition headroom (the design now)
+Values only, the topology as in attempt 2. D2 went to 2 units and D1 to 8. The dark-side count
+sets the noise and the light-side count lowers it (D1 4, D2 2: 447.7 nA at ff_hot; D1 8, D2 2:
+424 nA). The duty at ss_hot falls as D2 shrinks (D1 8 with D2 2, 3 and 4: 46.0, 46.4 and
+47.6 %), but D2 4 gives 459.8 nA, and 449.98 nA even with the dummy's low pass moved to 5 MHz. No count meets both rows.
+The 40 us dark-start records found the largest VCE during the DC loop's acquisition, not in the
+first bits. From the dark the loop's integrator first moves the wrong way for about 2 us (vint
+1.51 to 1.81 V at tt). It then slews down, turns the sink on 10 to 16 us after the light starts
+and overshoots the mean. The output sits at its negative limit for 2 to 4 us, and it settles 20 to 30
+us after the start (DC-mean steps at tt, ss_cold and ff_cold). During the overshoot the '0' bits
+ride on D2 with more than the mean's current, and X rises toward vdd. Found there (signoff sim):
+Q2 at 1.53 V (tt) and 1.51 V (ss_cold), the cml's xqa2 at 1.516 V at ff_hot, and x_room 0.057 V
+at ss_cold. Steps, each with the bench that showed it: the cascode base's drop 0.24 to 0.15 V
+(Rs 16 to 10 kohm), which gave Q2 1.42 V at ss_cold but still 1.56 V at ff_cold. Then 0.08 V
+(5 kohm) gave 1.4986 V at ff_cold, but startup at ss_cold stopped on 'timestep too small' in Q1 at
+17 us. 6.5 kohm restored startup (98.9 us) but gave 1.519 V at ff_cold. 4.5 kohm (0.07 V) gave
+startup 98.9 us and 1.492 V. The sym loop's offset went from 0.41 to 0.44 V for the cml at ff_hot
+(1.488 V). With it the loop rails in the dark at ss_hot as well as at ss_cold. The regulator got a
+1.5 mA floor load (reg_stability 53 to 57 deg from 16 to 23), and the sym loop's Miller capacitor
+went from 2 to 4 pF (symcm_stability 59.7 deg at tt from 43.2).
+
+Where it stands (signoff sim, schematic, tt / ss_hot / ss_cold / ff_cold / ff_hot): vce and
+vce_dark_start 1.431 / 1.467 / 1.411 / 1.492 / 1.488 V, met, the largest in every case during the
+dark-start records. The worst devices are the sym pair at tt, ss_hot and ss_cold, Q2 at ff_cold
+and the cml's xqa2 at ff_hot. Noise is 374.6 / 351.4 / 337.4 / 377.9 / 424.5 nA and power 74.7 mW
+at tt. Still open: duty 46.03 % at ss_hot and 42.62 % at ss_cold (47.07 / 47.87 / 47.27 % elsewhere),
+and x_room 0.057 V at ss_cold during the loop's overshoot (0.17 V or more elsewhere). Both follow
+from the dark-side clamp's 2 units, which the noise row sets. The DC loop's overshoot from the dark
+is the other half of x_room. It belongs to dcloop, whose integrator and slew boost set how far the
+sink passes the mean. The sym loop rails in the dark at ss_hot and ss_cold, where the stab bench
+reports it undecided or railed and prints no symcm figure.
