@@ -43,3 +43,54 @@ def worst_margin(f, T):
     if abs(np.abs(T[-1])) >= 1:
         raise LoopError("|T| is still above 1 at the highest frequency: sweep further")
     return min(pm for _, pm in found)
+
+
+def break_net(cards, subckt, net, moved, tag):
+    """Cards with a loop broken for double injection: in `subckt`, the pins of the `moved` instances
+    that sit on `net` go to `net`_brk (the forward side), with vinj_`tag` from `net`_brk to `net`
+    and iinj_`tag` into `net` (the back side). Every name must be found, and each moved instance
+    must touch `net` on exactly one pin, so a changed circuit fails here rather than measuring
+    another loop."""
+    cards = list(cards)
+    start = next((i for i, c in enumerate(cards) if c.split()[:2] == [".subckt", subckt]), None)
+    if start is None:
+        raise LoopError(f"no subckt {subckt}")
+    end = next((i for i in range(start, len(cards)) if cards[i].split()[0] == ".ends"), None)
+    if end is None:
+        raise LoopError(f"subckt {subckt} is never closed")
+    ports = [w for w in cards[start].split()[2:] if "=" not in w]
+    forward = f"{net}_brk"
+    for name in moved:
+        hits = [i for i in range(start + 1, end) if cards[i].split()[0] == name]
+        if len(hits) != 1:
+            raise LoopError(f"{len(hits)} instances named {name} in {subckt}")
+        words = cards[hits[0]].split()
+        pins = [k for k, w in enumerate(words[1:], 1) if "=" not in w][:-1]
+        on = [k for k in pins if words[k] == net]
+        if len(on) != 1:
+            raise LoopError(f"{name} in {subckt} touches {net} on {len(on)} pins, not one")
+        words[on[0]] = forward
+        cards[hits[0]] = " ".join(words)
+    back = [c for c in cards[start + 1:end] if net in c.split()[1:]]
+    if not back and net not in ports:
+        raise LoopError(f"nothing is left on {net} in {subckt}: the break has no back side")
+    cards[end:end] = [f"vinj_{tag} {forward} {net} dc 0 ac 0", f"iinj_{tag} 0 {net} dc 0 ac 0"]
+    return cards
+
+
+def injected(tv_fwd, tv_back, iv_source, amplitude=1.0):
+    """Loop gain from the two injections at one break: the voltages on the forward and back sides
+    under voltage injection, and the current through the injecting voltage source (ngspice's sign,
+    into its + pin on the forward side) under a current injection of `amplitude` into the back side."""
+    tv = -np.asarray(tv_back, complex) / np.asarray(tv_fwd, complex)
+    i_fwd = -np.asarray(iv_source, complex)
+    ti = (amplitude - i_fwd) / i_fwd
+    return middlebrook(tv, ti)
+
+
+def railed(T, ceiling=0.5):
+    """True when |T| stays below `ceiling` over the whole sweep: the loop has too little gain to go
+    unstable (a gain margin of 6 dB or more with no unity crossing, as when its amplifier is
+    saturated), and no phase margin to read. A loop that peaks between -6 and 0 dB is not railed;
+    it has no phase margin either, so its case goes to worst_margin and fails there."""
+    return bool(np.all(np.abs(np.asarray(T, complex)) < ceiling))

@@ -59,3 +59,90 @@ def test_margin_of_a_crossing_with_positive_phase():
     f = np.array([0.5e9, 1e9, 2e9])
     T = np.array([2.0, 1.0, 0.5]) * np.exp(1j * np.radians(-345.0))
     assert loop.margins(f, T)[0][1] == pytest.approx(165.0, abs=0.5)
+
+
+# ---------------- readings of one break ----------------
+
+def _readings(A, zb, zf, amplitude=1.0):
+    """What the two injections read at a break between a back side (Thevenin -A v behind Zb) and a
+    forward side loaded by Zf: v_fwd, v_back and the injecting source's current (ngspice's sign,
+    into its + pin on the forward side) under 1 V, and that current under `amplitude` A."""
+    i = (1 + 0j) / (zf + zb - A * zf)   # from v_f - v_b = 1, v_f = i zf, v_b = -A v_f - i zb
+    v_fwd, v_back = i * zf, -A * i * zf - i * zb
+    v = amplitude / (1 / zf + (1 + A) / zb)
+    return v_fwd, v_back, -(v / zf)
+
+
+def test_injected_known_answer():
+    A = np.array([40.0, 3 - 4j, 0.2 * np.exp(-3j)])
+    zb = np.array([1e3, 50 + 20j, 10.0])
+    zf = np.array([1e4, 5e3 - 1e3j, 2e5])
+    truth = A * zf / (zf + zb)
+    for amplitude in (1.0, 0.5):
+        v_fwd, v_back, current = _readings(A, zb, zf, amplitude)
+        assert np.allclose(loop.injected(v_fwd, v_back, current, amplitude), truth)
+    # a current read with the wrong sign, or the two sides swapped, gives another loop gain
+    v_fwd, v_back, current = _readings(A, zb, zf)
+    assert not np.allclose(loop.injected(v_fwd, v_back, -current), truth)
+    assert not np.allclose(loop.injected(v_back, v_fwd, current), truth)
+
+
+# ---------------- breaking a net by name ----------------
+
+BIAS = """* a regulator
+.subckt reg vref out vdd gnd
+XMa ld fb tail gnd sg13_hv_nmos w=10u l=1u
+XMb pg vref tail gnd sg13_hv_nmos w=10u l=1u
+XPass out pg vdd vdd sg13_hv_pmos w=10u l=0.4u m=80
+XRa out fb gnd rppd w=1u l=63u
+XRb fb gnd gnd rppd w=1u l=92u
+XMd fb fb gnd gnd sg13_hv_nmos w=1u l=1u
+.ends reg
+"""
+
+
+def test_break_net_moves_the_named_pin():
+    from itarix import netlist
+    cards = loop.break_net(netlist.cards(BIAS), "reg", "fb", ["xma"], "reg")
+    assert "xma ld fb_brk tail gnd sg13_hv_nmos w=10u l=1u" in cards
+    assert "xra out fb gnd rppd w=1u l=63u" in cards
+    assert cards.index("vinj_reg fb_brk fb dc 0 ac 0") < cards.index(".ends reg")
+    assert "iinj_reg 0 fb dc 0 ac 0" in cards
+
+
+@pytest.mark.parametrize("subckt, net, moved, says", [
+    ("nosuch", "fb", ["xma"], "no subckt"),
+    ("reg", "fb", ["xmz"], "0 instances"),
+    ("reg", "fb", ["xmb"], "on 0 pins"),
+    ("reg", "fb", ["xmd"], "on 2 pins"),
+    ("reg", "pg", ["xpass", "xmb"], "nothing is left"),
+])
+def test_break_net_refuses_a_changed_circuit(subckt, net, moved, says):
+    from itarix import netlist
+    with pytest.raises(loop.LoopError, match=says):
+        loop.break_net(netlist.cards(BIAS), subckt, net, moved, "t")
+
+
+def test_break_net_at_a_port():
+    from itarix import netlist
+    cards = loop.break_net(netlist.cards(BIAS.replace("XRb fb", "XRb vref")), "reg", "vref", ["xmb", "xrb"], "p")
+    assert "xmb pg vref_brk tail gnd sg13_hv_nmos w=10u l=1u" in cards
+    assert "vinj_p vref_brk vref dc 0 ac 0" in cards
+
+
+def test_railed_only_well_below_unity_throughout():
+    f = np.logspace(0, 10, 200)
+    low = 0.003 / (1 + 1j * f / 1e6)
+    assert loop.railed(low)
+    assert not loop.railed(_three_crossings(np.logspace(6, np.log10(200e9), 400)))
+    # a loop whose gain peaks near 1 without crossing is neither railed nor judged
+    near = 0.87 / (1 + 1j * f / 1e6)
+    assert not loop.railed(near)
+    with pytest.raises(loop.LoopError):
+        loop.worst_margin(f, near)
+    # one point above -6 dB is enough to count as gain; -7 dB throughout is railed
+    peak = low.copy()
+    peak[100] = 0.6
+    assert not loop.railed(peak)
+    peak[100] = 0.45
+    assert loop.railed(peak)
