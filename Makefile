@@ -3,13 +3,18 @@
 #   make plots   also the transimpedance curves at typical, doc/zt.png
 #   make test    pytest, then `signoff run` on each configuration in signoff/
 #   make sim BENCH=ac CORNER=tt    one bench at one corner, while working
+#   make layout  the drawn core: build/core.gds, its extracted netlist, doc/core_layout.png
+#   make corners    each block's short benches at the crossed corners (outside CI)
+#   make mismatch   the offset's 30 seeds at ss_hot and ff_cold (outside CI)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INCLUDES := benches/prbs7_20u.inc benches/prbs7_1m.inc benches/prbs7_1m_30.inc
 BENCH ?= eye
 CORNER ?= tt
 
-.PHONY: all includes eye plots test pytest signoff sim clean
+CROSSED := ss_hot_hv,ss_cold_hv,ff_hot_lv,ff_cold_lv,ff_hot_rcw,ff_cold_rcw,ss_hot_rcb,ss_cold_rcb
+
+.PHONY: all includes eye plots test pytest signoff layout sim corners mismatch clean
 
 all: eye
 
@@ -31,11 +36,36 @@ test: pytest signoff
 pytest: includes
 	$(PYTHON) -m pytest -q tests
 
-signoff: includes
+signoff: includes layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+layout: build/core_extracted.spice build/core_lvs.sp
+
+# The wire estimates (Cw_*) stand in for wiring in the schematic's simulations only; they are not
+# drawn, so the layout is compared with the schematic less those lines.
+build/core_lvs.sp: spice/core.sp spice/tia.sp spice/dummy.sp spice/sym.sp
+	@mkdir -p build
+	grep -hv '^Cw_' $^ > $@
+
+build/core.gds doc/core_layout.png &: layout/core.py spice/tia.sp spice/dummy.sp spice/sym.sp
+	@mkdir -p build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/core.gds -rd png=doc/core_layout.png -r layout/core.py
+
+build/core_extracted.spice: build/core.gds layout/extract.py spice/core.sp spice/tia.sp spice/dummy.sp spice/sym.sp
+	$(PYTHON) layout/extract.py build/core.gds build/core_extracted.spice
 
 sim: includes
 	signoff sim signoff/itarix.toml $(BENCH) --corner $(CORNER)
+
+# the table is printed even when a bench fails at a corner; make still fails then
+corners: includes
+	@status=0; signoff sim signoff/extra/corners.toml ac power stab headroom startup --corner $(CROSSED) \
+	    -j 2 --out build/signoff/corners || status=$$?; \
+	$(PYTHON) doc/crossed_corners.py build/signoff/corners "make corners"; exit $$status
+
+mismatch: includes
+	signoff sim signoff/itarix.toml offset --corner ss_hot,ff_cold --samples 30 -j 2 --out build/signoff/mismatch
+	cat build/signoff/mismatch/spec/table.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# extract.py  core netlist: kit deck devices, Magic wiring capacitance
+# ==========================================================================
+# Usage: python3 layout/extract.py [build/core.gds] [build/core_extracted.spice]
+import collections
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/core.gds")
+OUT = Path(sys.argv[2] if len(sys.argv) > 2 else "build/core_extracted.spice")
+WORK = OUT.parent / "core_extract"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
+SCHEMATIC = [ROOT / "spice" / name for name in ("core.sp", "tia.sp", "dummy.sp", "sym.sp")]
+PORTS = "in in_d sp sn vcas vcc_ef ibn_tia ibn_dum ibn_sym rate rate_b vdd gnd".split()
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def fail(message):
+    sys.exit("extract.py: " + message)
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text.strip())
+    if not match:
+        fail("cannot read the value '%s'" % text)
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def cards(path):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+# --- devices from the kit's KLayout LVS deck -----------------------------------------
+def deck_devices():
+    run = WORK / "lvs"
+    shutil.rmtree(run, ignore_errors=True)
+    run.mkdir(parents=True)
+    command = [sys.executable, str(KIT / "klayout" / "tech" / "lvs" / "run_lvs.py"), "--layout=%s" % GDS.resolve(),
+               "--topcell=core", "--run_dir=%s" % run.resolve(), "--run_mode=deep", "--net_only"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    netlist = run / (GDS.stem + "_extracted.cir")
+    if done.returncode or not netlist.exists():
+        fail("the kit's LVS deck stopped (%s)" % (done.stdout + done.stderr)[-400:])
+    circuits, current = {}, None
+    for line in cards(netlist):
+        words = line.split()
+        if words[0].upper() == ".SUBCKT":
+            current = circuits[words[1]] = {"pins": words[2:], "lines": []}
+        elif words[0].upper() == ".ENDS":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+    if "core" not in circuits:
+        fail("the deck's netlist holds no circuit core")
+
+    def flat(name, nets, path):
+        circuit = circuits[name]
+        local = dict(zip(circuit["pins"], nets))
+        found = []
+        for words in circuit["lines"]:
+            if words[0].startswith("X"):
+                inner = circuits[words[-1]]
+                mapped = [local.get(n, "%s_%s" % (path, n)) for n in words[1:1 + len(inner["pins"])]]
+                found += flat(words[-1], mapped, "%s_%s" % (path, words[0]))
+            else:
+                end = next(i for i, word in enumerate(words) if "=" in word) - 1
+                nodes = [local.get(n, "%s_%s" % (path, n)) for n in words[1:end]]
+                values = dict(word.split("=", 1) for word in words[end + 1:])
+                found.append((words[0][0].upper(), words[end], nodes, {k.lower(): v for k, v in values.items()}))
+        return found
+
+    devices = flat("core", circuits["core"]["pins"], "n")
+
+    # well and substrate taps come out as resistors of model ntap1 or ptap1: they are wires
+    joined = {}
+
+    def root(node):
+        while node in joined:
+            node = joined[node]
+        return node
+
+    for kind, model, nodes, _ in devices:
+        if model.lower() in ("ntap1", "ptap1"):
+            a, b = root(nodes[0]), root(nodes[1])
+            if a != b:
+                loose_one, named = (a, b) if a.startswith("n_") else (b, a)
+                joined[loose_one] = named
+    devices = [(kind, model, [root(n) for n in nodes], values) for kind, model, nodes, values in devices
+               if model.lower() not in ("ntap1", "ptap1")]
+    loose = sorted({n for _, _, nodes, _ in devices for n in nodes if n.startswith("n_") or "$" in n})
+    if loose:
+        fail("device terminals on unlabelled nets: %s" % " ".join(loose[:6]))
+    return devices
+
+
+# --- schematic names, so that a bench can still probe a device -----------------------------
+def schematic_devices():
+    subckts, current = {}, None
+    for path in SCHEMATIC:
+        for line in cards(path):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = subckts[words[1].lower()] = {"pins": words[2:], "lines": []}
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None:
+                current["lines"].append(words)
+
+    def walk(name, nets, prefix):
+        circuit = subckts[name]
+        local = dict(zip(circuit["pins"], nets))
+        found = []
+        for words in circuit["lines"]:
+            if not words[0].upper().startswith("X"):
+                continue
+            end = next((i for i, word in enumerate(words) if "=" in word), len(words))
+            model = words[end - 1].lower()
+            nodes = [local.get(n, prefix + n) for n in words[1:end - 1]]
+            if model in subckts:
+                found += walk(model, nodes, prefix + words[0].lower() + "_")
+            else:
+                found.append((prefix + words[0].lower(), model, nodes))
+        return found
+
+    return walk("core", PORTS, "")
+
+
+# --- wiring capacitance from Magic --------------------------------------------------------
+def magic_capacitance():
+    folder = WORK / "magic"
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.read(str(GDS))
+    top = layout.cell("core")
+    # The PCells' own labels ("well", "sub!") would join their nets by name in Magic.
+    for index in top.called_cells():
+        for layer in layout.layer_indexes():
+            layout.cell(index).shapes(layer).clear(db.Shapes.STexts)
+    top.flatten(True)
+    layout.write(str(folder / "core_flat.gds"))
+    script = folder / "extract.tcl"
+    script.write_text("\n".join([
+        "crashbackups stop", "drc off", "gds read core_flat.gds", "load core", "select top cell",
+        "extract no resistance", "extract do aliases", "extract all",
+        "ext2spice lvs", "ext2spice cthresh 0", "ext2spice hierarchy off", "ext2spice subcircuit top on",
+        "ext2spice -o core_magic.spice", 'puts "EXTRACTION FINISHED"', "quit -noprompt", ""]))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT / "magic" / "ihp-sg13g2.magicrc"),
+                           "extract.tcl"], cwd=folder, capture_output=True, text=True)
+    if "EXTRACTION FINISHED" not in done.stdout or not (folder / "core_magic.spice").exists():
+        fail("Magic stopped: %s" % (done.stdout + done.stderr)[-400:])
+    found = []
+    for line in cards(folder / "core_magic.spice"):
+        words = line.split()
+        if words[0].startswith("C") and len(words) >= 4:
+            found.append((words[1], words[2], number(words[3])))
+    return found
+
+
+# --- netlist ------------------------------------------------------------------------
+def key_of(model, nodes):
+    if model.startswith("npn13g2"):
+        return ("npn13g2", *nodes[:3])
+    if model.startswith("sg13_"):
+        return (model, nodes[1], frozenset((nodes[0], nodes[2])), nodes[3])
+    if model in ("rsil", "rppd", "rhigh"):
+        return (model, frozenset(nodes[:2]))
+    return (model, *nodes[:2])
+
+
+def main():
+    devices = deck_devices()
+    nets = {n for _, _, nodes, _ in devices for n in nodes}
+    missing = [port for port in PORTS if port not in nets]
+    if missing:
+        fail("ports with no device: %s" % " ".join(missing))
+
+    # Each device takes its schematic name (x1/x2 flattened as x1_x2, with a leading X), so
+    # that a bench can still find it: an npn13G2 by its three nets, a MOS by its gate and its
+    # channel's two nets, a capacitor or diode by its two nets in order, a resistor by its two
+    # nets or, for a bar of a cut resistor, by the inner node that names the chain.
+    names = collections.defaultdict(list)
+    for name, model, nodes in schematic_devices():
+        names[key_of(model, nodes)].append("X" + name[1:])
+    taken, seen = collections.Counter(), collections.Counter()
+
+    lines = []
+    for n, (kind, model, nodes, values) in enumerate(devices):
+        model = model.lower()
+        key = key_of(model, nodes)
+        inner = [m for m in nodes[:2] if re.fullmatch(r".+_r\w+_\d+", m)]
+        if names.get(key):
+            base = names[key][min(taken[key], len(names[key]) - 1)]
+            taken[key] += 1
+        elif kind == "R" and inner:
+            prefix, part = re.fullmatch(r"(.*?)(r\w+)_\d+", inner[0]).groups()
+            base = "X" + prefix[1:] + "x" + part
+        else:
+            base = "X%s%d" % (kind.lower(), n)
+        seen[base] += 1
+        label = base if seen[base] == 1 else "%s_%d" % (base, seen[base] - 1)
+        if kind == "Q":
+            text = "%s %s npn13G2 Nx=%d" % (label, " ".join(nodes[:4]), round(number(values["nx"])))
+        elif kind == "M":
+            sizes = " ".join("%s=%s" % (k, values[k]) for k in ("w", "l", "as", "ad", "ps", "pd"))
+            text = "%s %s %s %s" % (label, " ".join(nodes[:4]), model, sizes.lower())
+        elif kind == "R":
+            text = "%s %s %s w=%s l=%s" % (label, " ".join(nodes[:3]), model, values["w"], values["l"])
+        elif kind == "C":
+            text = "%s %s %s w=%s l=%s" % (label, " ".join(nodes[:2]), model, values["w"], values["l"])
+        elif kind == "D":
+            text = "%s %s %s m=%s" % (label, " ".join(nodes[:3]), model, values.get("m", "1"))
+        else:
+            fail("a device of an unknown kind: %s %s" % (kind, model))
+        lines.append(text)
+
+    # Magic names a net by its label; an unlabelled node is a device's own body (the
+    # resistors' poly, the emitters that Magic leaves open), whose capacitance the kit's
+    # models already hold.
+    wires, dropped, total = collections.Counter(), 0.0, 0.0
+    for a, b, farads in magic_capacitance():
+        total += farads
+        if a == b or farads <= 0:
+            continue
+        if a not in nets or b not in nets:
+            dropped += farads
+            continue
+        wires[tuple(sorted((a, b)))] += farads
+    kept = sum(wires.values())
+    for n, ((a, b), farads) in enumerate(sorted(wires.items())):
+        lines.append("Cw%d %s %s %.4gf" % (n, a, b, farads * 1e15))
+
+    OUT.write_text("\n".join([
+        "* core: drawn layout, extracted by layout/extract.py from %s" % GDS,
+        "* devices from the kit's KLayout LVS deck; wiring capacitance from Magic, %.1f of its %.1f fF" % (kept * 1e15, total * 1e15),
+        "* (the rest lies on unlabelled device bodies). Generated: do not edit.",
+        ".subckt core %s" % " ".join(PORTS), *lines, ".ends core", ""]))
+    print("extract.py: %d devices, %.1f fF of wiring (Magic %.1f fF), %s" % (len(devices), kept * 1e15, total * 1e15, OUT))
+
+
+main()

@@ -183,7 +183,9 @@ symcm_stability_mid), so that the locked rows keep their figures should it fail 
 Seen on the first cut (doc/crossed_corners.md): no operating point in ac, headroom and stab at
 ff_cold_rcw (ff devices, wcs resistors and capacitors, 2.625 V, -40 C), and 'timestep too small' in
 the signal tia's follower 14.8 us into the startup record; no operating point in ac at ss_cold_rcb
-and 'timestep too small' in the tia's input transistor in startup there.
+and 'timestep too small' in the tia's input transistor in startup there. On the headroom redesign
+every bench converges at every crossed corner but startup at ff_cold_lv and ff_cold_rcw, which stops
+with 'timestep too small' 12 to 15 us into the record (sym pair, tia input transistor).
 Fix: open; kept in the crossed-corner table.
 
 ## Core layout
