@@ -1,13 +1,8 @@
-* dcloop: DC-control loop of Itarix (first cut, schematic)
-* Ports: senp senn isig idum ibn vdd gnd
-*  senp/senn = cml outp/outn (~vdd-0.25 V, up to 500 mVpp diff at 3.5 Gb/s)
-*  isig: signal sink, pulls 0..600 uA out of `in` (off in the dark)
-*  idum: trim, net current pulled out of in_d, +It..-It (It = 20 uA)
-*  ibn : 100 uA flowing into the pin from bias
-* Loop sign: senp > senn  ->  integrator output vint falls  ->  idum falls, then isig rises.
-* Integrator: hv-nmos pair (weak inversion, 2000 um2 a device, sets the offset) with an
-*  hv-pmos mirror load, then a pmos gain stage with a Miller cap_cmim (40 pF) and a nulling
-*  resistor. vint (the state) drives only MOS gates: the trim pair and the V-to-I of the sink.
+* ------------------------------------------------------------------------------------------------
+* dcloop.sp: DC-control loop, gm-C integrator and sinks
+* ------------------------------------------------------------------------------------------------
+* Loop sign: senp > senn, then vint falls, idum falls, then isig rises.
+* vint (the state) drives only MOS gates: the trim pair and the V-to-I of the sink.
 .subckt dcloop senp senn isig idum ibn vdd gnd
 
 *** bias: ibn -> hv nmos diode, unit = w4/l2 at 5 uA
@@ -15,7 +10,7 @@ XN0   ibn  ibn gnd gnd sg13_hv_nmos w=4u l=2u m=20 as=1.2p ad=1.2p ps=8.6u pd=8.
 XNp0  p0   ibn gnd gnd sg13_hv_nmos w=4u l=2u m=2  as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; 10 uA into the pmos diode
 XNf   idum ibn gnd gnd sg13_hv_nmos w=4u l=2u m=4  as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; fixed It = 20 uA out of in_d
 XNdz  dsk  ibn gnd gnd sg13_hv_nmos w=4u l=2u m=3  as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; dead zone Idz = 15 uA at the sink diode
-XN2   vint ibn gnd gnd sg13_hv_nmos w=2u l=2u m=1  as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 2.5 uA load of the gain stage
+XN2   vint ibn gnd gnd sg13_hv_nmos w=2u l=2u m=4  as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 10 uA, twice the boost: x never rails
 XNB   cb   ibn gnd gnd sg13_hv_nmos w=4u l=2u m=1  as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; 5 uA tail of the slew-boost pair
 * pmos mirror, unit = w10/l2 at 5 uA
 XP0   p0   p0  vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3p ad=3p ps=20.6u pd=20.6u     ; 10 uA diode
@@ -40,8 +35,11 @@ XM1b  x    snf cs gnd sg13_hv_nmos w=10u l=10u m=20 as=3p ad=3p ps=20.6u pd=20.6
 XP1a  da   da  vdd vdd sg13_hv_pmos w=10u l=10u m=20 as=3p ad=3p ps=20.6u pd=20.6u
 XP1b  x    da  vdd vdd sg13_hv_pmos w=10u l=10u m=20 as=3p ad=3p ps=20.6u pd=20.6u
 *** gain stage + Miller capacitor: vint = state, swings ~0.2 .. vdd-0.2
-XP2   vint x   vdd vdd sg13_hv_pmos w=10u l=0.5u m=20 as=3p ad=3p ps=20.6u pd=20.6u ; same current density as P1 -> x at the diode level
-XRz   vint cz  gnd rppd w=0.5u l=26u     ; ~14 kohm ~ 1/gm of P2: moves the Miller RHP zero away
+* The load XN2 must sink more than the slew boost can push into x. With less, x rails at vdd
+* while the loop slews, and its 0.5 V step couples through Ci onto vint, first the wrong way
+* and then, on the way back, as an overshoot of the sink.
+XP2   vint x   vdd vdd sg13_hv_pmos w=10u l=0.5u m=80 as=3p ad=3p ps=20.6u pd=20.6u ; same current density as P1 -> x at the diode level
+XRz   vint cz  gnd rppd w=0.5u l=6.5u    ; ~3.5 kohm ~ 1/gm of P2: moves the Miller RHP zero away
 XCi1  x    cz  cap_cmim w=115u l=115u    ; 2 x 19.8 pF = 39.7 pF integrating capacitor
 XCi2  x    cz  cap_cmim w=115u l=115u
 

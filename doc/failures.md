@@ -321,3 +321,58 @@ from the dark-side clamp's 2 units, which the noise row sets. The DC loop's over
 is the other half of x_room. It belongs to dcloop, whose integrator and slew boost set how far the
 sink passes the mean. The sym loop rails in the dark at ss_hot and ss_cold, where the stab bench
 reports it undecided or railed and prints no symcm figure.
+
+## DC loop acquisition
+
+The headroom bench's records from the dark missed x_room at ss_cold (0.057 V against at least
+0.1 V), which the headroom redesign had put down to the DC loop's overshoot. The figures below
+come from `signoff sim build/h4.toml BENCH --corner C` on the schematic, or from the same command
+on a scratch copy of the project that holds one change.
+
+### Attempt 1: gain-stage load above the slew boost (kept)
+Seen: from the dark, vint first rose 0.52 V (1.25 to 1.77 V at ss_cold) and then fell at only
+60 mV/us. When the output crossed, vint dropped 0.53 V in under 1 us (0.55 to 0.02 V at 22 us),
+which was the sink's overshoot, and the loop settled 33 us after the light started.
+Cause: the gain stage's load XN2 sank 2.5 uA, half of the 5 uA that the slew boost drives into x.
+While the boost was on, x rose to vdd and turned P2 off, so vint slewed at 2.5 uA over 40 pF, and
+the 0.5 V step of x coupled through Ci onto vint, once when the boost turned on and once, reversed,
+when the output crossed.
+Fix: XN2 m 1 to 4 (10 uA), XP2 m 20 to 80 (x stays at the diode level), Rz 26 to 6.5 um (about
+3.5 kohm, 1/gm of P2 at 10 uA). At ss_cold vint now falls at 110 mV/us from the first microsecond,
+the output crosses at 6.5 us with a 100 mV undershoot (1.9 Gb/s), and it is within 1 mV by 12 us.
+x_room at ss_cold did not move (0.058 V). Its minimum is in the seventh burst (28.016 us), 16 us
+after the loop has settled. The bursts after the settling read the same before and after the fix
+(0.058, 0.085, 0.106 and 0.088 V from 28 to 40 us), and the settled bursts span 0.058 to 0.131 V.
+The 30-bit record from the mean reads 0.112 V because it holds no run of six '0' bits. In the
+seventh burst such a run, with the sink at the mean (504 uA), pulls `in` down to 0.74 V, Q1 turns
+off, and X climbs toward vdd (2.295 V at vdd 2.353 V) until the run ends. Only the 1.9 Gb/s range
+falls below 0.1 V. The 3.5 Gb/s range, with half the feedback resistance, reads 0.125 V in the
+same burst. The overshoot was the worst case only at tt (0.186 V, now 0.213 V).
+
+### Attempt 2: Rf1 at 2.0 kohm (rejected)
+Rf1 199 to 147.1 um and Rf2 177 to 284.9 um keep Rf1 || (Rf2 + Msw) at 1.35 kohm in the 3.5 Gb/s
+range and move part of the 504 uA off the dark-side clamp in the 1.9 Gb/s range. With attempt 1,
+x_room at ss_cold rose to 0.070 V (0.140 V from the mean), and zt_1g9 was 81.86 dBohm at ff_hot.
+Rejected: the stab bench's 1.9 Gb/s operating point at a 500 uA mean did not converge at ff_cold
+('timestep too small'), while it converges without the change, and 12 mV leaves the row missed.
+
+### Attempt 3: dark-side clamp at 3 units (rejected)
+With attempt 1 and D2 at 3 units, x_room at ss_cold was 0.075 V (0.131 V from the mean) and noise
+442.5 nA at ff_hot, 18 nA above the design's 424.5 nA, which the extracted core's wiring raises
+further. Rejected: the row stays missed and the noise margin is spent.
+
+### Where it stands
+The design keeps attempt 1. While a run of six '0' bits lasts, Q1 stays on only if the feedback
+carries the sink's 504 uA with out - in at most about 0.43 V at ss_cold (X at vdd - 0.1 V, Q3's
+Vbe 0.96 V, Q1's 0.86 V). Rf1 carries 160 uA at that drop, and the two-unit D2 carries about
+300 uA only at 0.56 V, so Q1 turns off and X rails for the rest of the run whatever the loop does.
+The third clamp unit gained 17 mV and cost 18 nA of noise at ff_hot, and Rf1 at 2.0 kohm gained
+12 mV, so no value change tried meets both rows. x_room stays missed at 0.058 V (ss_cold).
+Figures with attempt 1 (signoff sim, schematic, tt / ss_hot / ss_cold / ff_cold / ff_hot):
+x_room 0.213 / 0.172 / 0.058 / 0.267 / 0.406 V, vce and vce_dark_start 1.433 / 1.475 / 1.412 /
+1.444 / 1.478 V, loop_stability 68.3 / 67.8 / 68.9 / 68.5 / 68.0 deg, dc_loop_corner 51.2 / 33.9
+/ 72.2 / 83.3 / 37.0 kHz, startup 96.1 / 143.6 / 80.0 / 65.1 / 121.9 us. Against the same
+benches on the design before attempt 1, these moved by less than 0.03 of their unit: zt, bw,
+zt_1g9 and bw_1g9 at ff_hot, eye (111.4 mV at ff_hot, 0 bit errors), noise (424.5 nA at ff_hot),
+offset (-0.69 / +0.69 mV, 30 seeds at tt), power (74.7 mW at tt), duty (42.61 % at ss_cold) and
+tia_stability at ff_cold (55.3 deg). dc_loop_corner at ff_hot went from 36.3 to 37.0 kHz.
