@@ -1,14 +1,9 @@
-# Itarix: build what needs building, run the main job, and the tests.
-#   make         the PRBS includes, then the eye at typical: its figures and doc/eye.png
-#   make plots   also the transimpedance curves at typical, doc/zt.png
-#   make test    pytest, then `signoff run` on each configuration in signoff/
-#   make sim BENCH=ac CORNER=tt    one bench at one corner, while working
-#   make layout  the drawn core: build/core.gds, its extracted netlist, doc/core_layout.png
-#   make corners    each block's short benches at the crossed corners (outside CI)
-#   make mismatch   the offset's 30 seeds at ss_hot and ff_cold (outside CI)
+# ==========================================================================
+# Makefile  Itarix builds, main job, tests and long runs
+# ==========================================================================
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-INCLUDES := benches/prbs7_20u.inc benches/prbs7_1m.inc benches/prbs7_1m_30.inc
+INCLUDES := benches/prbs7_20u.inc benches/prbs7_1m.inc benches/prbs7_1m_30.inc benches/prbs7_1m_acq.inc
 BENCH ?= eye
 CORNER ?= tt
 

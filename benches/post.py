@@ -88,7 +88,7 @@ def eye_figures(folder, plot=None):
     if plot:
         from itarix.plot import eye_plot
         eye_plot(plot, t, v, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, e.delay,
-                 f"Itarix eye (schematic, {folder.name}), 3.5 Gb/s PRBS7, 20 uApp: "
+                 f"Itarix eye (schematic, {folder.name}), 3.5 Gb/s PRBS7, 20 uApp:\n"
                  f"{e.opening * 1e3:.1f} mV, {e.errors} errors")
 
 

@@ -10,7 +10,7 @@ XN0   ibn  ibn gnd gnd sg13_hv_nmos w=4u l=2u m=20 as=1.2p ad=1.2p ps=8.6u pd=8.
 XNp0  p0   ibn gnd gnd sg13_hv_nmos w=4u l=2u m=2  as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; 10 uA into the pmos diode
 XNf   idum ibn gnd gnd sg13_hv_nmos w=4u l=2u m=4  as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; fixed It = 20 uA out of in_d
 XNdz  dsk  ibn gnd gnd sg13_hv_nmos w=4u l=2u m=3  as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; dead zone Idz = 15 uA at the sink diode
-XN2   vint ibn gnd gnd sg13_hv_nmos w=2u l=2u m=4  as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 10 uA, twice the boost: x never rails
+XN2   vint ibn gnd gnd sg13_hv_nmos w=2u l=2u m=1  as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; 2.5 uA load of the gain stage
 XNB   cb   ibn gnd gnd sg13_hv_nmos w=4u l=2u m=1  as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; 5 uA tail of the slew-boost pair
 * pmos mirror, unit = w10/l2 at 5 uA
 XP0   p0   p0  vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3p ad=3p ps=20.6u pd=20.6u     ; 10 uA diode
@@ -35,11 +35,8 @@ XM1b  x    snf cs gnd sg13_hv_nmos w=10u l=10u m=20 as=3p ad=3p ps=20.6u pd=20.6
 XP1a  da   da  vdd vdd sg13_hv_pmos w=10u l=10u m=20 as=3p ad=3p ps=20.6u pd=20.6u
 XP1b  x    da  vdd vdd sg13_hv_pmos w=10u l=10u m=20 as=3p ad=3p ps=20.6u pd=20.6u
 *** gain stage + Miller capacitor: vint = state, swings ~0.2 .. vdd-0.2
-* The load XN2 must sink more than the slew boost can push into x. With less, x rails at vdd
-* while the loop slews, and its 0.5 V step couples through Ci onto vint, first the wrong way
-* and then, on the way back, as an overshoot of the sink.
-XP2   vint x   vdd vdd sg13_hv_pmos w=10u l=0.5u m=80 as=3p ad=3p ps=20.6u pd=20.6u ; same current density as P1 -> x at the diode level
-XRz   vint cz  gnd rppd w=0.5u l=6.5u    ; ~3.5 kohm ~ 1/gm of P2: moves the Miller RHP zero away
+XP2   vint x   vdd vdd sg13_hv_pmos w=10u l=0.5u m=20 as=3p ad=3p ps=20.6u pd=20.6u ; same current density as P1 -> x at the diode level
+XRz   vint cz  gnd rppd w=0.5u l=26u     ; ~14 kohm ~ 1/gm of P2: moves the Miller RHP zero away
 XCi1  x    cz  cap_cmim w=115u l=115u    ; 2 x 19.8 pF = 39.7 pF integrating capacitor
 XCi2  x    cz  cap_cmim w=115u l=115u
 

@@ -8,10 +8,12 @@ output buffer and pulls current from the signal input (the mean photocurrent) an
 input (a trim of either sign in the dark), so the operating point and the duty cycle hold at high
 input levels.
 
-Every block is a hand-written ngspice subcircuit on the kit's devices (`spice/`); every figure
-below comes from a plain ngspice bench (`benches/`) run by the sign-off command, at transistor
-level on the schematic. No layout is drawn yet, so no figure is from an extracted layout, and the
-Verilog-A model is not written yet, so none is from the model.
+Every block is a hand-written ngspice subcircuit on the kit's devices (`spice/`), and every figure
+below comes from a plain ngspice bench (`benches/`) run by the sign-off command. The core (tia,
+dummy and sym) is drawn by `layout/core.py` and passes DRC and LVS in `signoff/core.toml`, but the
+rows of `signoff/itarix.toml` still simulate its schematic, because on the extracted core the
+noise and bw_1g9 rows miss (see Pending). The Verilog-A model is not written yet, so no figure is
+from the model.
 
 ## Block diagram
 
@@ -36,16 +38,17 @@ Verilog-A model is not written yet, so none is from the model.
   ibias (100 uA), rate --> [ bias: mirrors, vcas, vcc_ef regulator, rate_b, decoupling ] --> all
 ```
 
-`core` = tia + dummy (with its low pass) + sym, the unit that will be drawn common-centroid.
+`core` = tia + dummy (with its low pass) + sym, the unit that is drawn common-centroid
+(doc/layout.md).
 
 | file | block |
 |---|---|
-| `spice/tia.sp` | npn13G2 common-emitter input (Nx 10), cascode, emitter follower on vcc_ef, rsil Rf with an hv-nmos range switch, antiparallel schottky_nbl1 clamp |
+| `spice/tia.sp` | npn13G2 common-emitter input (two Nx 5 halves), cascode with a buffered base, npn floor on X, emitter follower on the 1.5 V vcc_ef rail, rsil Rf with an hv-nmos range switch, antiparallel schottky_nbl1 clamps as unit devices (8 and 2) |
 | `spice/dummy.sp` | one tia with a 250 fF cap_cmim on its input and a ~20 MHz rppd/cap_cmim low pass on its output |
-| `spice/sym.sp` | hv-pmos level lift, degenerated npn pair, common-mode load, hv-pmos range shunt |
+| `spice/sym.sp` | hv-pmos level lift, degenerated npn pair as a cross-quad, common-mode load held by a loop referred to the lifted dummy level, hv-pmos range shunt |
 | `spice/cml.sp` | degenerated npn pair, 10 mA tail, 50 ohm rppd back-terminations |
 | `spice/dcloop.sp` | sense RC, two-stage MOS gm-C integrator (40 pF cap_cmim), trim and signal sink, slew-boost start-up aid |
-| `spice/bias.sp` | mirrors of the bench's 100 uA, vcas, vcc_ef regulator on a bandgap, hv inverter for rate_b |
+| `spice/bias.sp` | mirrors of the bench's 100 uA, vcas, 1.5 V vcc_ef regulator on a bandgap, hv inverter for rate_b |
 | `spice/core.sp`, `spice/itarix.sp` | the levels above: core, and the top (`in outp outn ibias rate vdd gnd`) |
 
 ## Results
@@ -88,50 +91,74 @@ Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. CI time: 332 s for the whole of `.
 ## Where the circuit departs from the plan
 
 Each departure from architecture.md that a simulation forced (doc/failures.md has the runs):
-- tia: the cascode's base sits ~0.3 V below vcas (16 kohm rppd, 15 uA, 1 pF inside tia), so the
-  cascode stays out of saturation at the clamped light level; the follower's pull-down is 4.5 mA, not
-  3 mA, and the dark-side clamp is Nx 8 (the light-side one Nx 4); X carries rsil + 1 pF damping
-  branches against bond-wire peaking. Power is 69.5 mW at tt, not the planned 65.
-- sym: the level lift is an hv-pmos source follower with an 8 pF bypass (a resistor lift would draw
-  DC current from the dummy's low pass); a series RC across the collectors cancels the HBTs'
-  self-heating gain step. The sym x cml gain does not follow rsil as R10 planned (doc/failures.md).
+- tia: the follower's collector stays on a stiff rail, vcc_ef, lowered to 1.5 V, rather than a node
+  held at out + |Vgs| (that node's 0.8 pF let the follower saturate for 1.2 ns on light-off edges,
+  duty 43.5 % at tt) or a 2 Vbe replica with an AGC (its lowest emitter level follows the X floor,
+  not Vbe). The cascode base is vcas less 0.07 V through a matched hv-pmos follower pair (240 uA),
+  and an npn floor on X (base vcas, collector vcc_ef) keeps the cascode out of saturation. The
+  dark-side clamp D2 is 2 unit devices and the light-side D1 8, because each schottky_nbl1 unit
+  brings its substrate pnp's modelled flicker noise. The follower's pull-down is 4.5 mA.
+- sym: the level lift is an hv-pmos source follower with an 8 pF bypass; a series RC across the
+  collectors cancels the HBTs' self-heating gain step. The collectors' common mode is held 0.44 V
+  above the lifted dummy level by a two-stage loop driving a pmos beside a 190 ohm resistor; at
+  ss_cold that level lies above vdd, so the loop rails there. The sym x cml gain does not follow
+  rsil as R10 planned.
 - cml and sym tails are hv-nmos unit mirrors, not npn mirrors (beta falls to 312 at ss_hot).
-- dcloop: the integrator's input pair is hv nmos (2000 um2 a device), not lv pmos: the sensed common
-  mode, vdd - 0.25 V, leaves no room for a pmos pair and is above the lv devices' 1.2 V.
-- bias: vcas is two Vbe plus ~0.19 V (1.1 kohm at 170 uA); vcc_ef is a regulator on a bandgap.
+- dcloop: the integrator's input pair is hv nmos (2000 um2 a device), not lv pmos, because the
+  sensed common mode (vdd - 0.25 V) leaves no room for a pmos pair. The gain stage's load sinks
+  twice the slew boost's current, so the acquisition from the dark has no wrong-way start.
+- bias: vcas is two Vbe plus ~0.19 V; vcc_ef is a regulator on a bandgap with a 1.5 mA floor load,
+  which holds its margin above 45 deg with the followers' current off the rail.
+- The 250 uA mean's loop margins are their own rows (tia_stability_mid, symcm_stability_mid) in a
+  bench of their own (stab_mid), so that an operating point lost there leaves the other margins
+  standing.
 
 ## Commands
 
-    make          # the main job: the eye at typical, its figures, and doc/eye.png
-    make test     # the test command: pytest, then `signoff run` on each configuration in signoff/
+    make            # the main job: the eye at typical, its figures, and doc/eye.png
+    make test       # the test command: pytest, then `signoff run` on each configuration in signoff/
 
-`make sim BENCH=ac CORNER=tt` runs one bench at one corner while working. `.ci/run` installs what
-it uses, prints `signoff/pending`, runs `make test` and fails when sign-off ends SIGNOFF FAIL.
+| target | what it does | in CI |
+|---|---|---|
+| `make sim BENCH=ac CORNER=tt` | one bench at one corner, while working | no |
+| `make plots` | the eye and the transimpedance at typical, doc/eye.png and doc/zt.png | no |
+| `make layout` | build/core.gds, build/core_extracted.spice, build/core_lvs.sp, doc/core_layout.png | yes, before sign-off |
+| `make corners` | each block's short benches at eight crossed corners, doc/crossed_corners.md's table | no |
+| `make mismatch` | the offset's 30 seeds at ss_hot and ff_cold, doc/mismatch.md | no |
+
+`.ci/run` installs what it uses, prints `signoff/pending`, runs `make test` and fails when
+sign-off ends SIGNOFF FAIL.
 
 ## Tools
 
+- `signoff`, the project's sign-off command (on PATH; `signoff help`). It is a tool the project
+  needs: it runs the benches at the five corners of `signoff/itarix.limits.toml` and the 30
+  mismatch samples, holds each figure to the specification, and runs DRC, LVS and extraction of
+  the drawn core. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means every
+  failure is on the pending list.
 - ngspice 45, with the IHP SG13G2 kit in `$PDK_ROOT` (`ihp-sg13g2`).
-- `signoff`, the project's sign-off command (on PATH; `signoff help`). It runs the benches at the
-  five corners of `signoff/itarix.limits.toml` and the 30 mismatch samples, and holds each figure
-  to the specification. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means
-  every failure is on the pending list.
+- KLayout with the kit's PCells, DRC and LVS decks, and Magic for the wiring capacitance
+  (`layout/`).
 - Python 3 with numpy, scipy, matplotlib and pytest (`itarix/`: raw reader, eye, duty cycle, offset,
-  loop margins, worst-of-lanes, plots).
-- OpenVAF (for the Verilog-A model) and KLayout (for the drawn core), both not used yet.
+  loop margins, settling, worst-of-lanes, plots).
+- OpenVAF, for the Verilog-A model (not used yet).
 
 ## Pending
 
 `signoff/pending` lists every row not met and every part not built yet, each with its reason; CI
-prints it. Now: the duty row (ss_cold), the vce row and the project's own
-vce_dark_start row (the tia's emitter follower and cascode at overload), and model_zt; and, not
-built yet, the drawn core with its extraction, the Verilog-A model with the `model` and `sens`
-benches, the datasheet, and the three planted faults (two in circuits, one in the layout).
+prints it. Now: duty at ss_hot and ss_cold, the project's own row x_room at ss_cold, and the sym
+common-mode loop's margin at ss_cold (railed, so no figure), each with three recorded attempts or
+its reason; the rows on the extracted core (there the tia loop peaks near 3 GHz, noise reads 528 nA at
+ff_hot and bw_1g9 1.36 GHz at ss_hot); the Verilog-A model with model_zt and the `sens` bench; the datasheet; and the
+planted fault that must move a figure of the model.
 
 ## Documents
 
 - `doc/results.md`: every figure per corner, generated by `doc/results.py` from the CI run.
 - `doc/design_review.rst`: the review table, findings R1 to R15 and cases C1 to C3, each with what covers it.
-- `doc/failures.md`: each design failure met, its cause and its fix.
+- `doc/failures.md`: each design failure met, its cause and its fix, with every recorded attempt.
+- `doc/layout.md`: the drawn core, its matching, DRC, LVS and extraction.
+- `doc/crossed_corners.md` and `doc/mismatch.md`: the runs outside CI.
 - Simulation settings that bear on figures: every bench runs with `.option gmin=1e-15` (the kit's
   Schottky model makes flicker noise from ngspice's default gmin leakage) and `rshunt=1e11`
   (operating-point convergence, every bench alike, set in `signoff/itarix.toml`); see doc/failures.md.

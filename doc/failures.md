@@ -23,7 +23,7 @@ simulator artefact, not a property of the device at zero bias.
 Fix: every Itarix simulation runs with `.option gmin=1e-15` ([spice] options in
 signoff/itarix.toml), which leaves 75 to 97 nA from the clamp.
 
-## tia: emitter follower above 1.5 V at 1 mApp (open)
+## tia: emitter follower above 1.5 V at 1 mApp (fixed by the headroom redesign)
 Seen: the tia's emitter follower Q3 at 1.52 to 1.66 V collector-emitter at ff_hot in the standalone
 tia bench (1 mApp, with and without the mean removed); 1.71 to 1.77 V over the corners in the whole
 chip's headroom bench (first full sign-off run); 1.70 V at ff_hot after the overload changes below.
@@ -56,7 +56,8 @@ Q2's saturation) and work on its convergence at ss_cold.
 Also seen in attempt 5: the sym pair's vs-side transistor (xsym.xqs) reaches 1.52 V at ff_hot on
 the low tia output level (1.518 V in the 1.9 Gb/s record from the mean, read from the current
 design's ff_hot headroom records too), hidden behind the tia's devices in the row's figure; listed with vce.
-Fix: open; listed in signoff/pending (rows vce and vce_dark_start).
+Fix: the headroom redesign below, with the follower's collector on a 1.5 V rail, the cascode base
+buffered and an npn floor on X. vce and vce_dark_start are met at the five corners.
 
 ## tia: overload glitches made extra crossings (fixed)
 Seen: at 1 mApp the whole chip's output crossed zero 187 times against 127 sent transitions at tt
@@ -329,7 +330,7 @@ The headroom bench's records from the dark missed x_room at ss_cold (0.057 V aga
 come from `signoff sim build/h4.toml BENCH --corner C` on the schematic, or from the same command
 on a scratch copy of the project that holds one change.
 
-### Attempt 1: gain-stage load above the slew boost (kept)
+### Attempt 1: gain-stage load above the slew boost (reverted)
 Seen: from the dark, vint first rose 0.52 V (1.25 to 1.77 V at ss_cold) and then fell at only
 60 mV/us. When the output crossed, vint dropped 0.53 V in under 1 us (0.55 to 0.02 V at 22 us),
 which was the sink's overshoot, and the loop settled 33 us after the light started.
@@ -361,14 +362,21 @@ With attempt 1 and D2 at 3 units, x_room at ss_cold was 0.075 V (0.131 V from th
 442.5 nA at ff_hot, 18 nA above the design's 424.5 nA, which the extracted core's wiring raises
 further. Rejected: the row stays missed and the noise margin is spent.
 
+Reverted after the whole sign-off run on a clean clone of 526501f (`.ci/run`, 816 s): with
+attempt 1 the operating point of the duty bench at tt and that of the stab_mid bench (250 uA mean,
+1.9 Gb/s range) at ff_cold stopped on 'timestep too small', and neither bench had been run there
+with the change. The values of the headroom redesign are back (XN2 m 1, XP2 m 20, Rz 26 um). The
+next try starts from attempt 1 with those two operating points in its checks.
+
 ### Where it stands
-The design keeps attempt 1. While a run of six '0' bits lasts, Q1 stays on only if the feedback
+While a run of six '0' bits lasts, Q1 stays on only if the feedback
 carries the sink's 504 uA with out - in at most about 0.43 V at ss_cold (X at vdd - 0.1 V, Q3's
 Vbe 0.96 V, Q1's 0.86 V). Rf1 carries 160 uA at that drop, and the two-unit D2 carries about
 300 uA only at 0.56 V, so Q1 turns off and X rails for the rest of the run whatever the loop does.
 The third clamp unit gained 17 mV and cost 18 nA of noise at ff_hot, and Rf1 at 2.0 kohm gained
 12 mV, so no value change tried meets both rows. x_room stays missed at 0.058 V (ss_cold).
-Figures with attempt 1 (signoff sim, schematic, tt / ss_hot / ss_cold / ff_cold / ff_hot):
+The design is back on the loop values of the headroom redesign, whose x_room at ss_cold is
+0.057 V. Figures with attempt 1 (signoff sim, schematic, tt / ss_hot / ss_cold / ff_cold / ff_hot):
 x_room 0.213 / 0.172 / 0.058 / 0.267 / 0.406 V, vce and vce_dark_start 1.433 / 1.475 / 1.412 /
 1.444 / 1.478 V, loop_stability 68.3 / 67.8 / 68.9 / 68.5 / 68.0 deg, dc_loop_corner 51.2 / 33.9
 / 72.2 / 83.3 / 37.0 kHz, startup 96.1 / 143.6 / 80.0 / 65.1 / 121.9 us. Against the same
@@ -376,3 +384,27 @@ benches on the design before attempt 1, these moved by less than 0.03 of their u
 zt_1g9 and bw_1g9 at ff_hot, eye (111.4 mV at ff_hot, 0 bit errors), noise (424.5 nA at ff_hot),
 offset (-0.69 / +0.69 mV, 30 seeds at tt), power (74.7 mW at tt), duty (42.61 % at ss_cold) and
 tia_stability at ff_cold (55.3 deg). dc_loop_corner at ff_hot went from 36.3 to 37.0 kHz.
+
+## Extracted core
+Noise on the extracted core missed its row (signoff sim on the core as drawn at commit 68900b1):
+468.3 nA at tt and 528.5 nA at ff_hot, against 371.9 and 421.6 nA on the schematic without wire
+estimates. Cause: the tia's closed-loop response peaks by 2.5 dB at 3.0 GHz on the extracted core
+and is flat on the schematic, so the input-referred density at 3 GHz rises from 6.0 to 9.0 pA/rtHz
+while it stays at 5.5 pA/rtHz at 100 MHz. The peak is the loop's own pole pair, far below the bond
+wire and photodiode resonance. The capacitance of in, X, c1 and vs all add to it, and no single net
+carries it. Taking X's wiring out gives 457.7 nA, less capacitance on vs gives more noise (482.7 nA),
+and taking the 5.7 fF of wiring between in and vs out gives 532.3 nA. Fix (proved on the extracted
+netlist, not yet drawn): 18 fF from in to sw in each stage, across Rf2 and the range switch, damps
+the peak in the 3.5 Gb/s range only. With it the noise is 363.4 / 414.2 / 384.1 / 325.5 / 330.3 nA at tt /
+ff_hot / ff_cold / ss_hot / ss_cold, bw 2.70 GHz and zt 78.73 dBohm at ss_hot, and the tia loop margin 58.7 deg
+at tt (scratch double-injection script, since benches/stab.py finds no subckt tia in the extraction).
+The same capacitor across Rf1 cut bw_1g9 to 0.95 GHz. cap_cmim is not valid below 7 um sides, so it
+has to be a metal finger capacitor in layout/core.py. bw_1g9 at ss_hot stays open on the extracted
+core (1.356 GHz, 1.378 GHz with the capacitor, limit 1.4 GHz).
+
+The operating points at a 500 uA mean (ac) and at 1 mApp (headroom) did not converge on the extracted
+core with the DC loop of commit 8d51ddb. With that loop put back, the ac bench's 500 uA point at tt
+fails dynamic gmin, true gmin and source stepping and falls back to a transient start-up, and the log
+names no node. With the DC loop of commit 68900b1 (gain stage load 10 uA) every ac point converges at
+tt and ss_hot, and the headroom bench's operating point converges at tt. Fixed by that commit; the
+headroom bench was not rerun with the old loop.
