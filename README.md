@@ -53,40 +53,52 @@ from the model.
 
 ## Results
 
-Every figure is from the transistor-level schematic (no layout is drawn yet, no model is written
-yet), from the run of `.ci/run` on a clean clone of main (commit a63d9f0) on 2026-12-20 (`signoff run
-signoff/itarix.toml`, ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt).
-The worst corner of each row is given; doc/results.md has every corner.
+Every figure is from the transistor-level schematic: the rows do not simulate the drawn core's
+extracted netlist yet, and no model is written yet. They come from the run of `.ci/run` on a clean
+clone of main (commit 172fade) on 2026-12-20 (`signoff run signoff/itarix.toml`, ngspice 45, the
+five corners of the locked limits, 30 mismatch seeds at tt). The worst corner of each row is
+given; doc/results.md has every corner.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
-| transimpedance, 3.5 Gb/s (zt) | >= 74 dBohm | 75.9 dBohm | ff_hot | met (78.6 at tt) |
-| -3 dB bandwidth, 3.5 Gb/s (bw) | >= 2.5 GHz | 3.34 GHz | ss_hot | met (5.23 at tt) |
+| transimpedance, 3.5 Gb/s (zt) | >= 74 dBohm | 75.9 dBohm | ff_hot | met (78.5 at tt) |
+| -3 dB bandwidth, 3.5 Gb/s (bw) | >= 2.5 GHz | 3.63 GHz | ss_hot | met (5.52 at tt) |
 | transimpedance, 1.9 Gb/s (zt_1g9) | >= 80 dBohm | 84.5 dBohm | ff_hot | met |
-| -3 dB bandwidth, 1.9 Gb/s (bw_1g9) | >= 1.4 GHz | 1.63 GHz | ss_hot | met |
-| input-referred noise, 1 MHz to 5 GHz (noise) | <= 450 nA | 424 nA | ff_hot | met (355 at tt) |
-| noise, stretch (noise_stretch) | <= 350 nA | 424 nA | ff_hot | missed (stretch, gates nothing) |
-| eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 111 mV | ff_hot | met (152 at tt) |
+| -3 dB bandwidth, 1.9 Gb/s (bw_1g9) | >= 1.4 GHz | 1.80 GHz | ss_hot | met |
+| input-referred noise, 1 MHz to 5 GHz (noise) | <= 450 nA | 424.5 nA | ff_hot | met (375 at tt) |
+| noise, stretch (noise_stretch) | <= 350 nA | 424.5 nA | ff_hot | missed (stretch, gates nothing) |
+| eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 111 mV | ff_hot | met (151 at tt) |
 | bit errors at the eye centre (function_tt, function) | 0 | 0 | all | met |
-| duty cycle at 1 mApp (duty) | 47 to 53 % | 43.9 % | ss_cold | missed (48.7 to 49.7 elsewhere) |
-| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.92 / +0.81 mV | tt | met |
-| supply power (power) | <= 80 mW | 69.5 mW | tt | met |
-| DC-loop low corner (dc_loop_corner) | <= 200 kHz | 84.4 kHz | ff_cold | met |
-| largest npn collector-emitter voltage (vce) | <= 1.5 V | 1.75 V | ss_cold | missed |
-| tia loop phase margin, every crossing (tia_stability) | >= 45 deg | 60.6 deg | ff_cold | met |
+| duty cycle at 1 mApp (duty) | 47 to 53 % | 42.6 % | ss_cold | missed at ss_cold and ss_hot (46.0 %), 47.1 to 47.9 % elsewhere |
+| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.69 / +0.69 mV | tt | met |
+| supply power (power) | <= 80 mW | 74.7 mW | tt | met |
+| DC-loop low corner (dc_loop_corner) | <= 200 kHz | 84.1 kHz | ff_cold | met |
+| largest npn collector-emitter voltage (vce) | <= 1.5 V | 1.492 V | ff_cold | met |
+| tia loop phase margin, dark and 500 uA, every crossing (tia_stability) | >= 45 deg | 55.3 deg | ff_cold | met |
 | DC-loop phase margin (loop_stability) | >= 45 deg | 64.5 deg | ff_hot | met |
-| start-up settling to the dark op (startup) | <= 500 us | 139 us | ss_hot | met |
+| start-up settling from a 1 us ramp (startup) | <= 500 us | 141 us | ss_hot | met |
 | model against transistors (model_zt) | <= 1 dB | none | | not built (pending) |
 | sensitivity, stretch (sensitivity) | <= 6 uApp | none | | not built (pending) |
-| own: VCE from the dark start (vce_dark_start) | <= 1.5 V | 1.74 V | ss_hot | missed |
-| own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.154 V | ss_cold | met |
+| own: VCE from the dark start, through the acquisition (vce_dark_start) | <= 1.5 V | 1.492 V | ff_cold | met |
+| own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.058 V | ss_cold | missed (pending) |
+| own: start-up settling after a 1 ms ramp (startup_ms) | <= 500 us | 4.3 us | ss_hot | met |
+| own: vcc_ef regulator margin (reg_stability) | >= 45 deg | 53.2 deg | ff_cold | met |
+| own: bandgap amplifier margin (bg_stability) | >= 45 deg | 88.2 deg | ff_cold | met |
+| own: tia loop margin at a 250 uA mean (tia_stability_mid) | >= 45 deg | 56.4 deg | ff_cold | met |
+| own: sym common-mode loop margin (symcm_stability, _mid) | >= 45 deg | 51.5 deg | ff_cold | no figure at ss_cold, where the loop rails (pending) |
+
+The drawn core, from `signoff run signoff/core.toml` in the same run (extracted layout): DRC 0
+errors with the kit's KLayout deck (density and antenna rules not run), LVS match (101 devices),
+area 0.189 mm2, the core's own row core_zt 70.3 dBohm at tt (at least 65), and the planted layout
+fault caught by LVS. doc/layout.md has the details.
 
 The eye at typical (from `make`) and the transimpedance at typical in both ranges and at three
-input means (from `make plots`), both from the CI run above:
+input means (from `make plots`), both on the schematic of commit 172fade:
 
 ![eye](doc/eye.png) ![transimpedance](doc/zt.png)
 
-Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. CI time: 332 s for the whole of `.ci/run` on 8 cores in that run (pytest under 1 s); an earlier run of the same benches took 406 s.
+Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. CI time: 689 s for the whole of `.ci/run` on 8 cores
+in that run (pytest 1 s, the drawn core's sign-off under a minute).
 
 ## Where the circuit departs from the plan
 

@@ -77,7 +77,7 @@ What stops working, and why:
 
 The figures below are from the transistor-level schematic of the headroom redesign as finished on
 2026-12-20 (bias.sp, sym.sp and tia.sp as of 05:40 UTC, commit 59262ff, with the first cut's
-dcloop.sp, which changed at 05:59 after this run), on a copy of the project taken at 05:46: `signoff sim signoff/extra/corners.toml ac power stab headroom startup --corner ... -j 2`
+dcloop.sp, which main holds again after a later change to it was reverted), on a copy of the project taken at 05:46: `signoff sim signoff/extra/corners.toml ac power stab headroom startup --corner ... -j 2`
 (the commands of `make corners`). The stab bench now also reads the sym collectors' common-mode
 loop (symcm_stability).
 

@@ -406,5 +406,7 @@ The operating points at a 500 uA mean (ac) and at 1 mApp (headroom) did not conv
 core with the DC loop of commit 8d51ddb. With that loop put back, the ac bench's 500 uA point at tt
 fails dynamic gmin, true gmin and source stepping and falls back to a transient start-up, and the log
 names no node. With the DC loop of commit 68900b1 (gain stage load 10 uA) every ac point converges at
-tt and ss_hot, and the headroom bench's operating point converges at tt. Fixed by that commit; the
-headroom bench was not rerun with the old loop.
+tt and ss_hot, and the headroom bench's operating point converges at tt. That loop change was
+reverted afterwards (section DC loop acquisition), because it lost two operating points on the
+schematic, so this stays open: the next loop change must hold the operating points of the
+schematic and of the extracted core together.

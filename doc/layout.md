@@ -56,10 +56,11 @@ unlabelled nodes (the bodies of the resistor bars and the emitters it leaves ope
 over, since the kit's device models hold it. Devices keep their schematic names (Xtia_xq2,
 Xsym_xqsa), and inner nets the schematic's path joined by `_` (xtia_x).
 
-The results below come from `make layout` and from `signoff run` on a configuration equal to
-signoff/core.toml whose schematic is spice/ as of 05:40 (the headroom redesign's final values)
-without its wire estimates (LVS refuses
-ideal elements). Capacitances are the extracted netlist's, summed by net.
+The results below come from `make layout` and `signoff run signoff/core.toml` in the run of
+`.ci/run` on a clean clone of main at commit 172fade (2026-12-20). The layout is compared with
+build/core_lvs.sp, the schematic of core, tia, dummy and sym less its wire estimates, which stand
+in for wiring only in the schematic's simulations (LVS refuses ideal elements). Capacitances are
+the extracted netlist's, summed by net.
 
 | item | result | run |
 |---|---|---|

@@ -46,3 +46,17 @@ sim signoff/itarix.toml offset --corner tt,ss_hot,ff_cold --samples 30 -j 2`.
 
 Every sample converged and gave a figure. Sigma is 0.230 to 0.232 mV at all three corners, a fifth
 below the first cut's.
+
+## 4. Headroom redesign, finished
+
+The figures below are from `make mismatch` on main at commit 172fade (the finished headroom
+redesign with the first cut's dcloop.sp), schematic, 2026-12-20. The offset row at tt over the same
+30 seeds is in the README, from the CI run.
+
+| corner | samples | mean - 3 sigma (mV) | mean + 3 sigma (mV) | vos range over the seeds (mV) | largest trim_used | state |
+|---|---|---|---|---|---|---|
+| ss_hot  | 30 | -0.711 | +0.680 | -0.500 to +0.506 | 0.461 | met |
+| ff_cold | 30 | -0.677 | +0.703 | -0.468 to +0.534 | 0.689 | met |
+
+Every sample converged and gave a figure. The figures equal those of section 3 to the third
+decimal, because the changes after 04:54 did not touch the integrator or its sense network.
