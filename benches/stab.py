@@ -93,6 +93,16 @@ def probe_top(text):
     return "\n".join(cards) + "\n"
 
 
+def injection(path, tag, sweep, stem, nodes):
+    """Voltage, then current injection at one break, each alone, written as STEM_v.raw and STEM_i.raw."""
+    v, i = f"@v.{path}.vinj_{tag}[acmag]", f"@i.{path}.iinj_{tag}[acmag]"
+    lines = []
+    for kind, on, off in (("v", v, i), ("i", i, v)):
+        lines += [f"alter {on} = 1", f"alter {off} = 0", sweep,
+                  f"write {stem}_{kind}.raw {nodes} i(v.{path}.vinj_{tag})", "destroy all", f"alter {on} = 0"]
+    return lines
+
+
 def control():
     lines = [".control", "set filetype=binary"]
     for rng in ("r35", "r19"):
@@ -103,22 +113,13 @@ def control():
             lines += ["reset"] + rate + [f"alter ipd dc = {mean}"]
             if mean in MODE["tia"]:
                 for name, path in TIA_PATHS.items():
-                    v, i = f"@v.{path}.vinj_tia[acmag]", f"@i.{path}.iinj_tia[acmag]"
-                    for kind, on, off in (("v", v, i), ("i", i, v)):
-                        lines += [f"alter {on} = 1", f"alter {off} = 0", "ac dec 40 1e6 200e9",
-                                  f"write tia_{name}_{rng}_{mean}_{kind}.raw v({TIA_INPUTS[name]}) "
-                                  f"v({path}.in_brk) i(v.{path}.vinj_tia)",
-                                  "destroy all", f"alter {on} = 0"]
+                    lines += injection(path, "tia", "ac dec 40 1e6 200e9", f"tia_{name}_{rng}_{mean}",
+                                       f"v({TIA_INPUTS[name]}) v({path}.in_brk)")
             for tag, loop_means in MODE["loops"].items():
                 _, net, _, path, _ = LOOPS[tag]
-                if mean not in loop_means:
-                    continue
-                v, i = f"@v.{path}.vinj_{tag}[acmag]", f"@i.{path}.iinj_{tag}[acmag]"
-                for kind, on, off in (("v", v, i), ("i", i, v)):
-                    lines += [f"alter {on} = 1", f"alter {off} = 0", "ac dec 20 1 10e9",
-                              f"write brk_{tag}_{rng}_{mean}_{kind}.raw v({path}.{net}) v({path}.{net}_brk) "
-                              f"i(v.{path}.vinj_{tag})",
-                              "destroy all", f"alter {on} = 0"]
+                if mean in loop_means:
+                    lines += injection(path, tag, "ac dec 20 1 10e9", f"brk_{tag}_{rng}_{mean}",
+                                       f"v({path}.{net}) v({path}.{net}_brk)")
             if mean in MODE["dc"]:
                 srcs = ("@v.xdut.vinjp[acmag]", "@v.xdut.vinjn[acmag]", "@i.xdut.iinjp[acmag]", "@i.xdut.iinjn[acmag]")
                 for kind, on in (("v", srcs[:2]), ("i", srcs[2:])):
