@@ -160,11 +160,7 @@ def bias_alone(cells):
         lines += ["reset", f"alter iload dc = {amps}"]
         for tag in MODE["alone"]:
             net = LOOPS[tag][1]
-            v, i = f"@v.xb.vinj_{tag}[acmag]", f"@i.xb.iinj_{tag}[acmag]"
-            for kind, on, off in (("v", v, i), ("i", i, v)):
-                lines += [f"alter {on} = 1", f"alter {off} = 0", "ac dec 20 1 10e9",
-                          f"write alone_{tag}_{load}_{kind}.raw v(xb.{net}) v(xb.{net}_brk) i(v.xb.vinj_{tag})",
-                          "destroy all", f"alter {on} = 0"]
+            lines += injection("xb", tag, "ac dec 20 1 10e9", f"alone_{tag}_{load}", f"v(xb.{net}) v(xb.{net}_brk)")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
