@@ -1,3 +1,6 @@
+# ==========================================================================
+# post.py  figures read from a bench's raw files
+# ==========================================================================
 """Figures that a deck cannot measure itself, read from the raw files it wrote in its run folder.
 
     python3 benches/post.py ac|eye|duty|headroom|startup|startup_ms|noise|offset|check [folder] [--plot PNG]

@@ -1,3 +1,6 @@
+# ==========================================================================
+# stab.py  loop margins by double injection
+# ==========================================================================
 """Itarix stab: phase margins of every feedback loop, by Middlebrook's double injection.
 
     python3 benches/stab.py [main|mid]

@@ -1,3 +1,6 @@
+# ==========================================================================
+# loop.py  loop gain and phase margins
+# ==========================================================================
 """Phase margin of a loop gain over every unity crossing, and Middlebrook's double injection.
 
 Convention: T is the return ratio, so the closed loop is A / (1 + T). The margin at a unity

@@ -1,3 +1,6 @@
+# ==========================================================================
+# prbs.py  PRBS patterns and bench stimulus includes
+# ==========================================================================
 """PRBS patterns and the photocurrent PWL that carries them.
 
 PRBS7 is x^7 + x^6 + 1, PRBS15 is x^15 + x^14 + 1 (ITU-T O.150 polynomials), from an all-ones seed.

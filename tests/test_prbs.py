@@ -1,3 +1,6 @@
+# ==========================================================================
+# test_prbs.py  PRBS patterns and stimulus includes
+# ==========================================================================
 import numpy as np
 
 from itarix import prbs
