@@ -36,11 +36,11 @@ signoff: includes layout
 
 layout: build/core_extracted.spice build/core_lvs.sp
 
-# The wire estimates (Cw_*) stand in for wiring in the schematic's simulations only; they are not
-# drawn, so the layout is compared with the schematic less those lines.
+# The wire estimates (Cw_*) and the metal finger capacitors (Cm_*) are wiring to the extraction,
+# not devices, so the layout is compared with the schematic less those lines.
 build/core_lvs.sp: spice/core.sp spice/tia.sp spice/dummy.sp spice/sym.sp
 	@mkdir -p build
-	grep -hv '^Cw_' $^ > $@
+	grep -hv '^C[wm]_' $^ > $@
 
 build/core.gds doc/core_layout.png &: layout/core.py spice/tia.sp spice/dummy.sp spice/sym.sp
 	@mkdir -p build

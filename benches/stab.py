@@ -1,23 +1,8 @@
 # ==========================================================================
 # stab.py  loop margins by double injection
 # ==========================================================================
-"""Itarix stab: phase margins of every feedback loop, by Middlebrook's double injection.
-
-    python3 benches/stab.py [main|mid]
-
-A command bench. It writes its ngspice decks in $SIGNOFF_DIR from $SIGNOFF_HEADER, $SIGNOFF_NETLIST
-and the levels above the leaf cells (spice/dummy.sp, core.sp, itarix.sp), in the common bench
-environment, with breaks made in that copy only:
-  - tia, at its input transistors' bases (every npn13G2 whose base is `in`), signal and dummy tia,
-    both ranges, 1 MHz to 200 GHz (R6): tia_pm_deg, in the dark and at 500 uA mean (main), and at
-    250 uA mean (mid, R13);
-  - the DC loop, differentially at the dcloop's sense inputs, in the dark, at 10 uA and at 500 uA
-    mean, both ranges, 1 Hz to 10 GHz: loop_pm_deg (main);
-  - the loops of LOOPS, found by net and instance name: the vcc_ef regulator (reg_pm_deg) and the
-    bandgap amplifier (bg_pm_deg) in the chip in the dark and on the bias block alone at no load and
-    full load on vcc_ef (main), and the sym collectors' common-mode loop (symcm_pm_deg) at the
-    tia's means of each run.
-Each figure is the worst margin over every unity crossing of its cases; each case is printed too.
+"""Itarix stab: phase margin of every feedback loop by Middlebrook's double injection, on the
+schematic core or on the flat extracted one.
 """
 import os
 import subprocess
@@ -30,8 +15,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from itarix import lanes, loop, netlist, raw, spicelog  # noqa: E402
 
-TIA_PATHS = {"signal": "xdut.xcore.xtia", "dummy": "xdut.xcore.xdum.xt"}
-TIA_INPUTS = {"signal": "in", "dummy": "xdut.in_d"}     # the flat names of each tia's `in` port
+# Tia breaks: (subckt broken, net, flat path of its instance, back side's flat node, tag, prefix
+# that every moved transistor's name must start with).
+TIA_SCHEMATIC = {
+    "signal": ("tia", "in", "xdut.xcore.xtia", "in", "tia", ""),
+    "dummy": ("tia", "in", "xdut.xcore.xdum.xt", "xdut.in_d", "tia", ""),
+}
+TIA_FLAT = {
+    "signal": ("core", "in", "xdut.xcore", "in", "tia", "xtia_"),
+    "dummy": ("core", "in_d", "xdut.xcore", "xdut.in_d", "dummy", "xdum_xt_"),
+}
 LOOP_MEANS = ("0", "10e-6", "500e-6")
 
 # Loops broken by name: (subckt, net to break, instances moved to its forward side, the flat
@@ -42,6 +35,13 @@ LOOPS = {
     "symcm": ("sym", "cmg", ["xmcm"], "xdut.xcore.xsym", True),             # sym collectors' common mode
 }
 REG_LOADS = {"noload": 0.0, "fullload": 12e-3}        # vcc_ef load alone: none, and the 12 mA it is sized for
+
+# The same loops in the flat extracted core. Each named device moves with every finger, and those
+# fingers must be exactly the MOS gated by the net, so a finger left behind fails the break.
+FLAT_LOOPS = {
+    "symcm": ("core", "xsym_cmg", ["xsym_xmcm"], "xdut.xcore", True),
+}
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 # What each run reads: the tia's means, the DC loop's means, each named loop's means, and the
 # loops read on the bias block alone. The 250 uA mean is a bench of its own (`stab.py mid`), so an
@@ -54,34 +54,36 @@ MODES = {
 MODE = MODES[sys.argv[1] if len(sys.argv) > 1 else "main"]
 
 
-def _subckt_block(cards, name):
-    start = next((i for i, c in enumerate(cards) if c.split()[:2] == [".subckt", name]), None)
-    if start is None:
-        raise SystemExit(f"stab: no subckt {name}")
-    end = next(i for i in range(start, len(cards)) if cards[i].split()[0] == ".ends")
-    return start, end
+def circuit(cells):
+    """The tia breaks and named loops of this netlist: the flat ones when it holds subckt core."""
+    if "core" in netlist.subckts(cells):
+        return TIA_FLAT, LOOPS | FLAT_LOOPS, True
+    return TIA_SCHEMATIC, LOOPS, False
 
 
-def probe_tia(text):
-    """Breaks tia at `in`: every npn13G2 whose base is on `in` (the input transistor, in however
-    many parts) moves to the forward side."""
+def probe_tia(text, tias):
+    """Breaks each tia at its input: every npn13G2 whose base is on the input net (the input
+    transistor, in however many parts) moves to the forward side."""
     cards = netlist.cards(text)
-    start, end = _subckt_block(cards, "tia")
-    moved = []
-    for i in range(start + 1, end):
-        words = cards[i].split()
-        nodes = [w for w in words[1:] if "=" not in w]
-        if words[0].startswith("x") and nodes[-1] == "npn13g2" and nodes[1] == "in":
-            moved.append(words[0])
-    if not moved:
-        raise SystemExit("stab: no npn13G2 with its base on `in` in tia")
-    print(f"* tia broken at `in`, before the bases of {', '.join(moved)}")
-    return "\n".join(loop.break_net(cards, "tia", "in", moved, "tia")) + "\n"
+    done = set()
+    for name, (subckt, net, _, _, tag, prefix) in tias.items():
+        if (subckt, net) in done:
+            continue
+        moved = netlist.on_pin(cards, subckt, net, 1, {"npn13g2"})
+        if not moved:
+            raise loop.LoopError(f"no npn13G2 with its base on `{net}` in {subckt}")
+        stray = [m for m in moved if not m.startswith(prefix)]
+        if stray:
+            raise loop.LoopError(f"{', '.join(stray)} on `{net}` in {subckt} not part of the {name} tia ({prefix}*)")
+        print(f"* {subckt} broken at `{net}`, before the bases of {', '.join(moved)}")
+        cards = loop.break_net(cards, subckt, net, moved, tag)
+        done.add((subckt, net))
+    return "\n".join(cards) + "\n"
 
 
 def probe_top(text):
     cards = netlist.cards(text)
-    start, end = _subckt_block(cards, "itarix")
+    start, end = netlist.block(cards, "itarix")
     hits = [i for i in range(start + 1, end) if cards[i].split()[0].startswith("x") and
             [w for w in cards[i].split() if "=" not in w][-1] == "dcloop"]
     if len(hits) != 1:
@@ -106,7 +108,7 @@ def injection(path, tag, sweep, stem, nodes):
     return lines
 
 
-def control():
+def control(tias, loops):
     lines = [".control", "set filetype=binary"]
     for rng in ("r35", "r19"):
         rate = ["alter vrate dc = 0"] if rng == "r19" else []
@@ -115,11 +117,11 @@ def control():
             # a fresh operating point for each input level, not the last level's as a start
             lines += ["reset"] + rate + [f"alter ipd dc = {mean}"]
             if mean in MODE["tia"]:
-                for name, path in TIA_PATHS.items():
-                    lines += injection(path, "tia", "ac dec 40 1e6 200e9", f"tia_{name}_{rng}_{mean}",
-                                       f"v({TIA_INPUTS[name]}) v({path}.in_brk)")
+                for name, (_, net, path, back, tag, _) in tias.items():
+                    lines += injection(path, tag, "ac dec 40 1e6 200e9", f"tia_{name}_{rng}_{mean}",
+                                       f"v({back}) v({path}.{net}_brk)")
             for tag, loop_means in MODE["loops"].items():
-                _, net, _, path, _ = LOOPS[tag]
+                _, net, _, path, _ = loops[tag]
                 if mean in loop_means:
                     lines += injection(path, tag, "ac dec 20 1 10e9", f"brk_{tag}_{rng}_{mean}",
                                        f"v({path}.{net}) v({path}.{net}_brk)")
@@ -133,9 +135,28 @@ def control():
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def probe_loops(text):
+def gate_fingers(cards, subckt, net, devices):
+    """Every finger of each device, checked against the MOS gated by `net` in `subckt`."""
+    moved = []
+    for device in devices:
+        found = netlist.fingers(cards, subckt, device)
+        if not found:
+            raise loop.LoopError(f"no {device} in {subckt}")
+        moved += found
+    gated = netlist.on_pin(cards, subckt, net, 1, MOS)
+    if sorted(gated) != sorted(moved):
+        odd = sorted(set(gated) ^ set(moved))
+        raise loop.LoopError(f"the MOS gated by {net} in {subckt} are not the fingers of {', '.join(devices)}: "
+                             f"{', '.join(odd)}")
+    print(f"* {subckt} broken at `{net}`, before the gates of {', '.join(moved)}")
+    return moved
+
+
+def probe_loops(text, loops, flat):
     cards = netlist.cards(text)
-    for tag, (subckt, net, moved, _, _) in LOOPS.items():
+    for tag, (subckt, net, moved, _, _) in loops.items():
+        if flat and tag in FLAT_LOOPS:
+            moved = gate_fingers(cards, subckt, net, moved)
         cards = loop.break_net(cards, subckt, net, moved, tag)
     return "\n".join(cards) + "\n"
 
@@ -169,30 +190,32 @@ def bias_alone(cells):
 
 def deck(folder):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = probe_loops(probe_tia(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    tias, loops, flat = circuit(cells)
+    cells = probe_loops(probe_tia(cells, tias), loops, flat)
     if MODE["alone"]:
         (folder / "stab_bias.sp").write_text("* Itarix stab: the bias loops alone (written by benches/stab.py)\n" +
                                               header + cells + bias_alone(cells))
-    upper = "".join((ROOT / "spice" / f).read_text() for f in ("dummy.sp", "core.sp"))
+    # the extracted core stands in for the schematic core and the blocks below it
+    upper = "".join((ROOT / "spice" / f).read_text() for f in ([] if flat else ["dummy.sp", "core.sp"]))
     top = probe_top((ROOT / "spice" / "itarix.sp").read_text())
     env = (ROOT / "benches" / "env.inc").read_text()
     text = ("* Itarix stab: double injection (written by benches/stab.py)\n" + header + cells + upper + top +
-            ".param startup_ramp=0\n" + env + "Ipd 0 pd DC 0\n" + control())
+            ".param startup_ramp=0\n" + env + "Ipd 0 pd DC 0\n" + control(tias, loops))
     path = folder / "stab.sp"
     path.write_text(text)
-    return path
+    return path, tias, loops
 
 
-def tia_margin(folder, name, rng, mean):
+def tia_margin(folder, tia, name, rng, mean):
     pv = raw.last(folder / f"tia_{name}_{rng}_{mean}_v.raw", "AC")
     pi = raw.last(folder / f"tia_{name}_{rng}_{mean}_i.raw", "AC")
-    path = TIA_PATHS[name]
-    T = loop.injected(pv[f"v({path}.in_brk)"], pv[f"v({TIA_INPUTS[name]})"], pi[f"i(v.{path}.vinj_tia)"])
+    _, net, path, back, tag, _ = tia
+    T = loop.injected(pv[f"v({path}.{net}_brk)"], pv[f"v({back})"], pi[f"i(v.{path}.vinj_{tag})"])
     return pv["frequency"], T
 
 
-def broken_margin(folder, tag, case, path):
-    net = LOOPS[tag][1]
+def broken_margin(folder, tag, net, case, path):
     pv = raw.last(folder / f"{case}_v.raw", "AC")
     pi = raw.last(folder / f"{case}_i.raw", "AC")
     T = loop.injected(pv[f"v({path}.{net}_brk)"], pv[f"v({path}.{net})"], pi[f"i(v.{path}.vinj_{tag})"])
@@ -211,10 +234,11 @@ def loop_margin(folder, rng, mean):
 
 
 def simulate(folder, name):
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    # the log is written as ngspice runs, so a run stopped at the bench's time-out still leaves one
     log = folder / (Path(name).stem + ".log")
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    with log.open("w") as out:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
     bad = [l for l in text.splitlines() if l.lower().startswith(("error", "fatal")) or "aborted" in l]
     if spicelog.fell_back(text):
         bad.append("an operating point did not converge (transient start-up fallback)")
@@ -230,7 +254,7 @@ def report(title, f, T, unit, scale):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = deck(folder)
+    path, tias, loops = deck(folder)
     simulate(folder, path.name)
     if MODE["alone"]:
         simulate(folder, "stab_bias.sp")
@@ -239,8 +263,8 @@ def main():
     tia = {}
     for rng in ("r35", "r19"):
         for mean in MODE["tia"]:
-            for name in TIA_PATHS:
-                f, T = tia_margin(folder, name, rng, mean)
+            for name, tia_break in tias.items():
+                f, T = tia_margin(folder, tia_break, name, rng, mean)
                 key = f"{name}_{rng}_{mean.replace('-', '')}"
                 tia[key] = report(f"tia {name} {rng} {mean}", f, T, "GHz", 1e9)
                 print(f"tia_{key}_pm_deg = {tia[key]:.2f}")
@@ -264,14 +288,14 @@ def main():
 
     # loops broken by name: in the chip, and the bias loops alone at each vcc_ef load
     for tag, loop_means in MODE["loops"].items():
-        path, may_rail = LOOPS[tag][3], LOOPS[tag][4]
+        _, net, _, path, may_rail = loops[tag]
         runs = [(f"brk_{tag}_{rng}_{mean}", path, f"{rng}_{mean.replace('-', '')}",
                  f"in the chip, {rng}, mean {mean}") for rng in ("r35", "r19") for mean in loop_means]
         if tag in MODE["alone"]:
             runs += [(f"alone_{tag}_{load}", "xb", load, f"alone, {load}") for load in REG_LOADS]
         cases, undecided = {}, []
         for case, where, key, title in runs:
-            f, T = broken_margin(folder, tag, case, where)
+            f, T = broken_margin(folder, tag, net, case, where)
             peak = 20 * np.log10(np.max(np.abs(T)))
             if may_rail and loop.railed(T):
                 # a railed loop has no gain to go unstable with, and no margin to read

@@ -9,6 +9,8 @@ in [-180, 180). A crossing where T sits near +1 thus has a margin near 180 degre
 """
 import numpy as np
 
+from itarix import netlist
+
 
 class LoopError(ValueError):
     """The loop gain cannot be judged."""
@@ -55,14 +57,16 @@ def break_net(cards, subckt, net, moved, tag):
     must touch `net` on exactly one pin, so a changed circuit fails here rather than measuring
     another loop."""
     cards = list(cards)
-    start = next((i for i, c in enumerate(cards) if c.split()[:2] == [".subckt", subckt]), None)
-    if start is None:
-        raise LoopError(f"no subckt {subckt}")
-    end = next((i for i in range(start, len(cards)) if cards[i].split()[0] == ".ends"), None)
-    if end is None:
-        raise LoopError(f"subckt {subckt} is never closed")
+    try:
+        start, end = netlist.block(cards, subckt)
+    except netlist.NetlistError as error:
+        raise LoopError(str(error)) from error
+    if not moved:
+        raise LoopError(f"nothing to move off {net} in {subckt}")
     ports = [w for w in cards[start].split()[2:] if "=" not in w]
     forward = f"{net}_brk"
+    if any(forward in card.split() for card in cards[start:end]):
+        raise LoopError(f"{forward} is already a net of {subckt}")
     for name in moved:
         hits = [i for i in range(start + 1, end) if cards[i].split()[0] == name]
         if len(hits) != 1:

@@ -1,4 +1,8 @@
-"""Just enough SPICE reading to list every npn13G2 of a hierarchy with its flat node names.
+# ==========================================================================
+# netlist.py  SPICE cards, subckts and instances
+# ==========================================================================
+"""Just enough SPICE reading to find a subckt's instances by pin, and to list every npn13G2 of a
+hierarchy with its flat node names.
 
 ngspice names a node inside instance x1 of instance xdut as xdut.x1.node; a subcircuit's ports take
 the names of the nets they are joined to, and node 0 is global.
@@ -46,6 +50,43 @@ def subckts(text):
     if current:
         raise NetlistError(f"subckt {current[0]} is never closed")
     return found
+
+
+def block(cards, name):
+    """(start, end): the indices of the .subckt and .ends cards of subckt `name`, which must be
+    defined exactly once and closed before any other subckt opens."""
+    starts = [i for i, card in enumerate(cards) if card.split()[:2] == [".subckt", name]]
+    if not starts:
+        raise NetlistError(f"no subckt {name}")
+    if len(starts) > 1:
+        raise NetlistError(f"subckt {name} is defined {len(starts)} times")
+    start = starts[0]
+    end = next((i for i in range(start + 1, len(cards)) if cards[i].split()[0] in (".ends", ".subckt")), None)
+    if end is None or cards[end].split()[0] != ".ends":
+        raise NetlistError(f"subckt {name} is never closed")
+    return start, end
+
+
+def on_pin(cards, subckt, net, pin, models):
+    """Names of the instances in `subckt` of any of `models` whose node number `pin` (0 the first)
+    is `net`, in netlist order."""
+    start, end = block(cards, subckt)
+    found = []
+    for card in cards[start + 1:end]:
+        if card[0] != "x":
+            continue
+        name, nodes, model = _instance(card)
+        if model in models and len(nodes) > pin and nodes[pin] == net:
+            found.append(name)
+    return found
+
+
+def fingers(cards, subckt, device):
+    """Names of the lines that one device of the schematic became in a flat extraction: `device`
+    itself and its fingers `device`_1, `device`_2 ..."""
+    start, end = block(cards, subckt)
+    pattern = re.compile(rf"{re.escape(device)}(_\d+)?")
+    return [card.split()[0] for card in cards[start + 1:end] if pattern.fullmatch(card.split()[0])]
 
 
 def _instance(card):

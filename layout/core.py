@@ -40,6 +40,8 @@ def rect(layer, x1, y1, x2, y2, cell=None):
 
 
 def square(layer, x, y, half):
+    """Centred on the grid, so that a via keeps its exact size."""
+    x, y = round(x * 200) / 200, round(y * 200) / 200
     rect(layer, x - half, y - half, x + half, y + half)
 
 
@@ -239,6 +241,31 @@ def mos(name, kind, w, l, ng, x, y, d, g, s, body, side):
     devices.append(name)
 
 
+def fingers(name, x, y, width, height, a, b):
+    """Metal finger capacitor on Metal1 to Metal3: horizontal fingers between a left bus (net a)
+    and a right bus (net b), each layer's fingers alternating and opposite to the layer below.
+    Both stubs leave from the buses' lower ends."""
+    pitch, finger, gap, bus = 0.42, 0.2, 0.25, 0.4
+    count = int((height - 0.6) / pitch)
+    for level in (1, 2, 3):
+        layer = "m%d" % level
+        rect(layer, x, y, x + bus, y + height)
+        rect(layer, x + width - bus, y, x + width, y + height)
+        for k in range(count):
+            fy = y + 0.6 + k * pitch
+            if (k + level) % 2:
+                rect(layer, x + bus, fy, x + width - bus - gap, fy + finger)
+            else:
+                rect(layer, x + bus + gap, fy, x + width - bus, fy + finger)
+        if level < 3:
+            for edge in (x + bus / 2, x + width - bus / 2):
+                for n in range(int((height - 0.4) / 1.0) + 1):
+                    square("v%d" % level, edge, y + 0.2 + n * 1.0, 0.095)
+    terminal(a, x + bus / 2, y + 0.2, 1)
+    terminal(b, x + width - bus / 2, y + 0.2, 1)
+    devices.append(name)
+
+
 def cmim(name, side_um, x, y, top_net, bottom_net, side, at=(0.25, 0.75)):
     """cap_cmim; both plates reach the channel on TopMetal1. The bottom plate (Metal5)
     rises to it through a TopVia1 on a tab beyond the MIM, so TopMetal1 meets no MIM."""
@@ -308,7 +335,8 @@ def chain(kind, w, l, parts, ends, x, y, rows, stagger, tag, pitch=1.6, side=1):
 TRACKS = [
     "xtia_x", "", "vcas", "", "xdum_xt_x", "", "vs", "", "rate", "", "xdum_od",
     "gnd",
-    "xtia_rda_1", "xtia_rda_2", "xtia_rda_3", "xdum_xt_rda_1", "xdum_xt_rda_2", "xdum_xt_rda_3",
+    "xtia_rda_1", "xtia_rda_2", "xtia_rda_3", "xtia_rda_4", "xtia_rda_5", "xtia_rda_6",
+    "xdum_xt_rda_1", "xdum_xt_rda_2", "xdum_xt_rda_3", "xdum_xt_rda_4", "xdum_xt_rda_5", "xdum_xt_rda_6",
     "xtia_rdb_1", "xtia_rdb_2", "xdum_xt_rdb_1", "xdum_xt_rdb_2", "xtia_rs_1", "xdum_xt_rs_1",
     "xtia_r2", "xdum_xt_r2", "xtia_g2", "xdum_xt_g2",
     "ibn_tia", "ibn_dum", "ibn_sym", "xtia_xs", "xdum_xt_xs", "xtia_pg", "xdum_xt_pg",
@@ -352,6 +380,12 @@ for stage, first in ((SIG, 0), (DUM, 1)):
 for stage, x in ((SIG, -88.0), (DUM, -80.0)):
     mos(stage["prefix"] + "msw", "nmosHV", *wl("tia", "xmsw"), 4, x, TOP + 27.0, net(stage, "sw"), "rate", net(stage, "out"), "gnd", -1)
 
+# in-to-sw finger capacitors right of the switches; their stubs drop between the feedback
+# bars' end stubs. The width sets the coupling that Magic extracts (Cm_sw in tia.sp).
+FINGER_WIDTH = 5.0
+for stage, x in ((SIG, -71.0), (DUM, -56.6)):
+    fingers(stage["prefix"] + "cfsw", x, TOP + 26.5, FINGER_WIDTH, 4.0, net(stage, "in"), net(stage, "sw"))
+
 # clamps right above the input pair, D1 of both stages, then D2 of both above them, so
 # in and out stay short; their stubs drop between those of the input pair
 for stage, part, x, y, at in ((SIG, "d1", -21.4, 10.6, (-18.5, -14.0)), (DUM, "d1", 2.64, 10.6, (3.5, 12.0)),
@@ -380,7 +414,7 @@ for stage, sign in ((SIG, -1), (DUM, 1)):
     mos(p + "mp1", "pmosHV", *wl("tia", "xmp1"), 4, at(48.7, 3.42), BOTTOM - 6.6, net(stage, "x"), net(stage, "pg"), "vdd", "vdd", 1)
     mos(p + "mp0", "pmosHV", *wl("tia", "xmp0"), 1, at(56.7, 1.1), BOTTOM - 3.1, net(stage, "pg"), net(stage, "pg"), "vdd", "vdd", 1)
     # damping chains start with X at their inner end, 62 um out, and step outward
-    for part, count, rows in (("rda", 4, [0, 1, 2, 3]), ("rdb", 3, [4, 5, 6])):
+    for part, count, rows in (("rda", 7, [0, 1, 2, 3, 4, 5, 6]), ("rdb", 3, [7, 8, 9])):
         total = size("tia", "x" + part, "l")
         length = round(total / count * 200) / 200
         chain("rsil", size("tia", "x" + part, "w"), total, count, (net(stage, "x"), net(stage, "x" + part[-1])), 62.0 + length if sign > 0 else -62.0,

@@ -106,7 +106,35 @@ def deck_devices():
     loose = sorted({n for _, _, nodes, _ in devices for n in nodes if n.startswith("n_") or "$" in n})
     if loose:
         fail("device terminals on unlabelled nets: %s" % " ".join(loose[:6]))
-    return devices
+    return merged_fingers(devices)
+
+
+def merged_fingers(devices):
+    """Fingers of one MOS (same model, size, gate, body and channel nets, either way round) as one
+    device with m, its diffusion areas and perimeters averaged on each net. ngspice's operating point at a
+    500 uA mean fails on the extracted core with the fingers apart, and converges with them merged."""
+    groups, order = collections.defaultdict(list), []
+    for device in devices:
+        kind, model, nodes, values = device
+        if kind != "M":
+            order.append([device])
+            continue
+        key = (model.lower(), nodes[1], frozenset((nodes[0], nodes[2])), nodes[3], values["w"], values["l"])
+        if key not in groups:
+            order.append(groups[key])
+        groups[key].append(device)
+    merged = []
+    for group in order:
+        if len(group) == 1:
+            merged.append(group[0])
+            continue
+        kind, model, nodes, values = group[0]
+        values = dict(values, m=str(len(group)))
+        for side, other in (("as", "ad"), ("ad", "as"), ("ps", "pd"), ("pd", "ps")):
+            own = [d[3][side] if d[2][0] == nodes[0] else d[3][other] for d in group]
+            values[side] = "%.6g" % (sum(map(number, own)) / len(group))
+        merged.append((kind, model, nodes, values))
+    return merged
 
 
 # --- schematic names, so that a bench can still probe a device -----------------------------
@@ -217,7 +245,7 @@ def main():
         if kind == "Q":
             text = "%s %s npn13G2 Nx=%d" % (label, " ".join(nodes[:4]), round(number(values["nx"])))
         elif kind == "M":
-            sizes = " ".join("%s=%s" % (k, values[k]) for k in ("w", "l", "as", "ad", "ps", "pd"))
+            sizes = " ".join("%s=%s" % (k, values[k]) for k in ("w", "l", "as", "ad", "ps", "pd", "m") if k in values)
             text = "%s %s %s %s" % (label, " ".join(nodes[:4]), model, sizes.lower())
         elif kind == "R":
             text = "%s %s %s w=%s l=%s" % (label, " ".join(nodes[:3]), model, values["w"], values["l"])

@@ -46,7 +46,7 @@ XPca ma ma vdd vdd sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XPcb mb ma vdd vdd sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XPcs cmg mb vdd vdd sg13_hv_pmos w=4u l=1u m=5 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 50 uA second stage
 XMcl cmg ibn gnd gnd sg13_hv_nmos w=2.5u l=1u as=0.75p ad=0.75p ps=6.1u pd=6.1u
-XRz  mb cz gnd rppd w=1u l=11.5u ; 3 kohm
+XRz  mb cz gnd rppd w=1u l=19.2u ; 5 kohm: Miller zero near the output pole that the drawn cmg wiring lowers
 XCcm cz cmg cap_cmim w=51.6u l=51.6u ; 4 pF Miller
 
 * range shunt for 3.5 Gb/s, on when rate_b = 0

@@ -19,9 +19,9 @@ XMn0 ibn ibn gnd gnd sg13_hv_nmos w=5u l=0.45u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 XMn1 pg ibn gnd gnd sg13_hv_nmos w=5u l=0.45u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 
 * damping of X against bond-wire peaking
-XRda x xa gnd rsil w=1u l=171.8u
+XRda x xa gnd rsil w=1u l=257.7u
 XCda xa gnd cap_cmim w=25.8u l=25.8u
-XRdb x xb gnd rsil w=1u l=143u ; 3.5 Gb/s range only
+XRdb x xb gnd rsil w=1u l=114.4u ; 3.5 Gb/s range only
 XCdb xb xs cap_cmim w=25.8u l=25.8u
 XMd  xs rate gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
 
@@ -46,6 +46,7 @@ XRf2 in sw gnd rsil w=0.5u l=177u
 XMsw sw rate out gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=6p ad=6p ps=40.6u pd=40.6u ; 1.35 kohm with Rf1 at rate = vdd
 XD1  in out gnd schottky_nbl1 Nx=1 m=8 ; unit devices with m, as the LVS deck extracts them
 XD2  out in gnd schottky_nbl1 Nx=1 m=2 ; few units: each adds its substrate pnp's flicker noise
+Cm_sw in sw 17.5f ; metal fingers beside the switch (layout/core.py): damps the loop's peak in the 3.5 Gb/s range
 
 * wire estimates
 Cw_in  in  gnd 3f

@@ -119,11 +119,18 @@ def test_break_net_moves_the_named_pin():
     ("reg", "fb", ["xmb"], "on 0 pins"),
     ("reg", "fb", ["xmd"], "on 2 pins"),
     ("reg", "pg", ["xpass", "xmb"], "nothing is left"),
+    ("reg", "fb", [], "nothing to move"),
 ])
 def test_break_net_refuses_a_changed_circuit(subckt, net, moved, says):
     from itarix import netlist
     with pytest.raises(loop.LoopError, match=says):
         loop.break_net(netlist.cards(BIAS), subckt, net, moved, "t")
+
+
+def test_break_net_refuses_a_taken_forward_net():
+    from itarix import netlist
+    with pytest.raises(loop.LoopError, match="fb_brk is already a net"):
+        loop.break_net(netlist.cards(BIAS.replace("XMd fb fb", "XMd fb fb_brk")), "reg", "fb", ["xma"], "t")
 
 
 def test_break_net_at_a_port():

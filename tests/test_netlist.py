@@ -1,3 +1,8 @@
+# ==========================================================================
+# test_netlist.py  SPICE reading
+# ==========================================================================
+import pytest
+
 from itarix.netlist import npn_instances
 
 TEXT = """
@@ -20,3 +25,50 @@ def test_flat_names():
     assert ("xdut.x1.xq1", "vdd", "in", "xdut.x1.e") in found
     assert ("xdut.x2.xq2", "out", "xdut.mid", "xdut.x2.e") in found
     assert len(found) == 4
+
+
+# ---------------- subckts and instances by pin ----------------
+
+FLAT = """
+.subckt core in m vdd gnd
+Xa_xq1 c in gnd gnd npn13G2 Nx=5
+Xa_xq2 c in gnd gnd npn13G2 Nx=5
+Xa_xcin in gnd cap_cmim w=5u l=5u
+Xb_xm vdd g m vdd sg13_hv_pmos w=25u l=0.45u
+Xb_xm_1 m g vdd vdd sg13_hv_pmos w=25u l=0.45u
+Xb_xm_10 vdd g m vdd sg13_hv_pmos w=25u l=0.45u
+Xb_xmx m g vdd vdd sg13_hv_pmos w=25u l=0.45u
+.ends core
+.subckt leaf a b
+R1 a b 1k
+.ends leaf
+"""
+
+
+def test_block_finds_one_subckt():
+    from itarix.netlist import block, cards
+    lines = cards(FLAT)
+    start, end = block(lines, "leaf")
+    assert lines[start] == ".subckt leaf a b" and lines[end] == ".ends leaf"
+
+
+@pytest.mark.parametrize("text, says", [
+    (FLAT, "no subckt nosuch"),
+    (FLAT + ".subckt nosuch a\n.subckt other b\n.ends\n.ends\n", "never closed"),
+    (FLAT + ".subckt nosuch a\nR1 a 0 1k\n", "never closed"),
+    (FLAT + ".subckt nosuch a\n.ends\n.subckt nosuch b\n.ends\n", "defined 2 times"),
+])
+def test_block_refuses(text, says):
+    from itarix.netlist import NetlistError, block, cards
+    with pytest.raises(NetlistError, match=says):
+        block(cards(text), "nosuch")
+
+
+def test_on_pin_and_fingers():
+    from itarix.netlist import cards, fingers, on_pin
+    lines = cards(FLAT)
+    assert on_pin(lines, "core", "in", 1, {"npn13g2"}) == ["xa_xq1", "xa_xq2"]
+    assert on_pin(lines, "core", "in", 0, {"npn13g2"}) == []
+    assert on_pin(lines, "core", "g", 1, {"sg13_hv_pmos"}) == ["xb_xm", "xb_xm_1", "xb_xm_10", "xb_xmx"]
+    assert fingers(lines, "core", "xb_xm") == ["xb_xm", "xb_xm_1", "xb_xm_10"]
+    assert fingers(lines, "core", "xb_xq") == []

@@ -165,6 +165,11 @@ Open: at ss_cold the loop is still railed in every case, and at ss_hot the 3.5 G
 at -17.5 dB without crossing unity; under the first railing rule (-20 dB) that case left the row
 without a figure. The rule is now -6 dB (a gain margin of 6 dB or more with no crossing), which
 leaves ss_cold alone without a figure.
+On the extracted core the margin at ff_cold fell to 41.96 deg (stab bench, flat core). The layout
+puts about 46 fF to vdd, 36 fF to gnd and 11 fF to the load node m on cmg, which lowers the output
+pole. Fix: XRz 3 -> 5 kohm, so the Miller zero sits near that pole: 63.45 deg at ff_cold on the
+extracted netlist (scratch configuration with XRz alone changed; XCcm 4 -> 6 pF instead gave
+53.05 deg and a slower loop).
 
 ### tia at a 250 uA mean: no operating point at ff_cold and ss_cold (converges on the redesign)
 Seen: with the tia also read at a 250 uA mean (R13), the 1.9 Gb/s operating point did not converge
@@ -393,20 +398,38 @@ and is flat on the schematic, so the input-referred density at 3 GHz rises from 
 while it stays at 5.5 pA/rtHz at 100 MHz. The peak is the loop's own pole pair, far below the bond
 wire and photodiode resonance. The capacitance of in, X, c1 and vs all add to it, and no single net
 carries it. Taking X's wiring out gives 457.7 nA, less capacitance on vs gives more noise (482.7 nA),
-and taking the 5.7 fF of wiring between in and vs out gives 532.3 nA. Fix (proved on the extracted
-netlist, not yet drawn): 18 fF from in to sw in each stage, across Rf2 and the range switch, damps
-the peak in the 3.5 Gb/s range only. With it the noise is 363.4 / 414.2 / 384.1 / 325.5 / 330.3 nA at tt /
-ff_hot / ff_cold / ss_hot / ss_cold, bw 2.70 GHz and zt 78.73 dBohm at ss_hot, and the tia loop margin 58.7 deg
-at tt (scratch double-injection script, since benches/stab.py finds no subckt tia in the extraction).
-The same capacitor across Rf1 cut bw_1g9 to 0.95 GHz. cap_cmim is not valid below 7 um sides, so it
-has to be a metal finger capacitor in layout/core.py. bw_1g9 at ss_hot stays open on the extracted
-core (1.356 GHz, 1.378 GHz with the capacitor, limit 1.4 GHz).
+and taking the 5.7 fF of wiring between in and vs out gives 532.3 nA.
+Fix: a metal finger capacitor from in to sw in each stage (Metal1 to Metal3, 5 x 4 um, 17.5 fF as
+Magic extracts it, `Cm_sw` in the tia schematic), beside the range switch. It lies across Rf2 and
+the switch, so it damps the peak in the 3.5 Gb/s range only. cap_cmim is not valid below 7 um sides.
 
-The operating points at a 500 uA mean (ac) and at 1 mApp (headroom) did not converge on the extracted
-core with the DC loop of commit 8d51ddb. With that loop put back, the ac bench's 500 uA point at tt
-fails dynamic gmin, true gmin and source stepping and falls back to a transient start-up, and the log
-names no node. With the DC loop of commit 68900b1 (gain stage load 10 uA) every ac point converges at
-tt and ss_hot, and the headroom bench's operating point converges at tt. That loop change was
-reverted afterwards (section DC loop acquisition), because it lost two operating points on the
-schematic, so this stays open: the next loop change must hold the operating points of the
-schematic and of the extracted core together.
+bw_1g9 at ss_hot was 1.356 GHz on the extracted core (at least 1.4; 1.804 on the schematic). Cause:
+in the 1.9 Gb/s range the 5.7 fF from in to vs and the 6.1 fF from vs to sw (Rf2 and the open
+switch) form a feedback capacitance across Rf1; taking both out of the extracted netlist gives
+1.731 GHz. Fix: the X damping retuned so the 1.9 Gb/s range is damped less and the 3.5 Gb/s range
+as before: Rda 171.8 to 257.7 um (drawn in seven bars), Rdb 143 to 114.4 um. On the extracted
+netlist at ss_hot, bw_1g9 1.536 GHz and bw 2.745 GHz, noise of the signal tia at ff_hot 395.5 nA
+against 391.8 nA before (scratch runs of the ac and noise decks with the lengths scaled).
+
+Operating points at a 500 uA mean (ac) did not converge on the extracted core, at tt and at both
+cold corners, while the schematic converged everywhere. Bisected on a scratch copy at ss_cold in the
+1.9 Gb/s range: the extracted sym with the schematic tia and dummy converges in 3 s, and merging
+only the 45 fingers of each follower pull-down (XMpd), or only the 16 of each cascode-base follower
+(XMf2), back into one device converges too. The extraction wrote every MOS finger as a device of its
+own. Nodesets did not serve: a good guess at one corner failed at another, and a full nodeset from
+the schematic's solution at ss_cold still failed. Fix: layout/extract.py merges the fingers of one
+MOS (same model, size, gate, body and channel nets) into one device with m, its diffusion areas and
+perimeters averaged on each net. After it, every ac point converged at the five corners.
+
+Drawing the seven-bar damping chains moved an emitter stub of the sym pair onto a half grid point
+and KLayout's deck flagged two Via2 of 0.185 um (V2.a). Fix: via squares are centred on the 5 nm
+grid before they are drawn.
+
+On the extracted core vce and vce_dark_start read 1.5034 V at ff_hot (at most 1.5; 1.488 V on the
+schematic), at the cml's xqa2 12 us into the 1.9 Gb/s dark-start record, while the loop acquires.
+The off side's emitter sits at the tail node, so its VCE is vdd less the tail node. Fix: the cml's
+emitter resistors 2.2 -> 1.1 ohm, which lifts the tail node by the on side's 10 mA times 1.1 ohm:
+1.4985 V at ff_hot and 1.4969 V at ff_cold (the tia's cascode there), signoff sim headroom on the
+extracted core. zt rose 0.45 dB and bw at ss_hot fell from 2.746 to 2.738 GHz. The margin to the row
+is under 5 mV.
+
