@@ -9,7 +9,7 @@ CORNER ?= tt
 
 CROSSED := ss_hot_hv,ss_cold_hv,ff_hot_lv,ff_cold_lv,ff_hot_rcw,ff_cold_rcw,ss_hot_rcb,ss_cold_rcb
 
-.PHONY: all includes eye plots test pytest signoff layout sim corners mismatch clean
+.PHONY: all includes model eye plots test pytest signoff layout sim corners mismatch clean
 
 all: eye
 
@@ -18,7 +18,15 @@ includes: $(INCLUDES)
 $(INCLUDES) &: itarix/prbs.py
 	$(PYTHON) -m itarix.prbs
 
-eye: includes
+# Every simulation of signoff/itarix.toml loads the compiled model, so each target that runs one
+# depends on it.
+model: build/itarix.osdi
+
+build/itarix.osdi: model/itarix.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+eye: includes model
 	signoff sim signoff/itarix.toml eye --corner tt
 	$(PYTHON) benches/post.py eye build/signoff/itarix.sim.eye/spec/eye/tt --plot doc/eye.png
 
@@ -31,16 +39,16 @@ test: pytest signoff
 pytest: includes
 	$(PYTHON) -m pytest -q tests
 
-signoff: includes layout
+signoff: includes layout model
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 layout: build/core_extracted.spice build/core_lvs.sp
 
-# The wire estimates (Cw_*) and the metal finger capacitors (Cm_*) are wiring to the extraction,
-# not devices, so the layout is compared with the schematic less those lines.
+# The metal finger capacitors (Cm_*) are wiring to the extraction, not devices, so the layout is
+# compared with the schematic less those lines.
 build/core_lvs.sp: spice/core.sp spice/tia.sp spice/dummy.sp spice/sym.sp
 	@mkdir -p build
-	grep -hv '^C[wm]_' $^ > $@
+	grep -hv '^Cm_' $^ > $@
 
 build/core.gds doc/core_layout.png &: layout/core.py spice/tia.sp spice/dummy.sp spice/sym.sp
 	@mkdir -p build
@@ -49,16 +57,16 @@ build/core.gds doc/core_layout.png &: layout/core.py spice/tia.sp spice/dummy.sp
 build/core_extracted.spice: build/core.gds layout/extract.py spice/core.sp spice/tia.sp spice/dummy.sp spice/sym.sp
 	$(PYTHON) layout/extract.py build/core.gds build/core_extracted.spice
 
-sim: includes
+sim: includes model
 	signoff sim signoff/itarix.toml $(BENCH) --corner $(CORNER)
 
 # the table is printed even when a bench fails at a corner; make still fails then
-corners: includes
+corners: includes model
 	@status=0; signoff sim signoff/extra/corners.toml ac power stab headroom startup --corner $(CROSSED) \
 	    -j 2 --out build/signoff/corners || status=$$?; \
 	$(PYTHON) doc/crossed_corners.py build/signoff/corners "make corners"; exit $$status
 
-mismatch: includes
+mismatch: includes model
 	signoff sim signoff/itarix.toml offset --corner ss_hot,ff_cold --samples 30 -j 2 --out build/signoff/mismatch
 	cat build/signoff/mismatch/spec/table.md
 

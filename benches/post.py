@@ -73,7 +73,7 @@ def ac(folder, plot=None):
     show("f_low_dark_khz", min(dark.values()) / 1e3)
     if plot:
         from itarix.plot import zt_plot
-        zt_plot(plot, curves, f"Itarix transimpedance (schematic, {folder.name})")
+        zt_plot(plot, curves, f"Itarix transimpedance (extracted core, {folder.name})")
 
 
 def _record(folder, name):
@@ -91,7 +91,7 @@ def eye_figures(folder, plot=None):
     if plot:
         from itarix.plot import eye_plot
         eye_plot(plot, t, v, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, e.delay,
-                 f"Itarix eye (schematic, {folder.name}), 3.5 Gb/s PRBS7, 20 uApp:\n"
+                 f"Itarix eye (extracted core, {folder.name}), 3.5 Gb/s PRBS7, 20 uApp:\n"
                  f"{e.opening * 1e3:.1f} mV, {e.errors} errors")
 
 

@@ -130,8 +130,10 @@ that covers it. Figures in the last column are from the run named in section 2.
 2. State
 ========
 
-The state of each finding after the run of ``.ci/run`` on a clean clone of main at commit 172fade
-(2026-12-20), on the schematic unless the row says otherwise, is given below.
+The state of each finding after ``signoff run signoff/itarix.toml`` and ``signoff run
+signoff/core.toml`` on 2026-12-20, on the tree of the commit that carries this table, the run that
+``.ci/run`` makes, is given below. Every row simulates the extracted core with the schematics of
+cml, dcloop and bias.
 
 .. list-table::
    :header-rows: 1
@@ -141,59 +143,59 @@ The state of each finding after the run of ``.ci/run`` on a clean clone of main 
      - figures
      - state
    * - R1
-     - offset -0.69 / +0.69 mV at tt (30 seeds); ``make mismatch`` -0.71 / +0.68 mV at ss_hot and
-       -0.68 / +0.70 mV at ff_cold; trim used at most 69 % of its range
+     - offset -0.76 / +0.80 mV at tt (30 seeds); ``make mismatch`` last ran on the schematic
+       (-0.71 / +0.68 mV at ss_hot, -0.68 / +0.70 mV at ff_cold)
      - met
    * - R2
      - duty bench at the 1 mApp mean: sink 464 to 465 uA, integrator output 0.53 to 1.06 V over
        the five corners
      - met
    * - R3
-     - startup 80 to 141 us; startup_ms 0 to 4.3 us after the ramp ends
+     - startup 77 to 135 us; startup_ms 0 to 3.5 us after the ramp ends
      - met
    * - R4
-     - noise 337 to 424.5 nA (ff_hot); on the extracted core 468 nA at tt and 528 nA at ff_hot
-     - met on the schematic; open on the extracted core (pending)
+     - noise 329.8 to 422.8 nA (ff_hot); the in-to-sw finger capacitors damp the loop's 3 GHz peak
+     - met
    * - R5
-     - bw 3.63 GHz and bw_1g9 1.80 GHz at ss_hot; bw_1g9 1.36 GHz on the extracted core
-     - met on the schematic; open on the extracted core (pending)
+     - bw 2.74 GHz and bw_1g9 1.54 GHz at ss_hot
+     - met
    * - R6
-     - tia_stability 55.3 deg worst (ff_cold, worst crossing); the three-crossing test passes
+     - tia_stability 57.6 deg worst (ff_hot, worst crossing); the three-crossing test passes
      - met
    * - R7
-     - vce 1.41 to 1.49 V; the sym pair is the worst device at tt, ss_hot and ss_cold (at most
-       1.47 V there)
-     - met
+     - vce 1.41 to 1.498 V; worst at ff_hot (the cml's off side) and ff_cold (the tia's cascode)
+     - met, with under 3 mV to spare
    * - R8
-     - duty 42.6 % at ss_cold; x_room 0.058 V at ss_cold
+     - duty 39.3 % at ss_cold; x_room 0.051 V at ss_cold
      - open (pending, three recorded attempts each)
    * - R9
-     - duty 47.1 to 47.9 % at tt, ff_cold and ff_hot, 46.0 % at ss_hot
-     - open at ss_hot and ss_cold (pending)
+     - duty 44.8 % at tt, 41.8 % at ss_hot, 46.8 % at ff_hot, 47.2 % at ff_cold
+     - open at four corners (pending)
    * - R10
-     - zt 75.9 dBohm at ff_hot, 78.6 at ff_cold
-     - met; the plan's 76 dBohm aim missed by 0.1 dB at ff_hot
+     - zt 76.5 dBohm at ff_hot, 79.2 at ff_cold
+     - met
    * - R11
-     - vce and vce_dark_start 1.41 to 1.49 V over the 40 us acquisition records
+     - vce and vce_dark_start at most 1.498 V over the 40 us acquisition records
      - met (follower on a stiff 1.5 V rail, doc/failures.md)
    * - R12
-     - no AGC; headroom records from the dark cover the acquisition; bw_1g9 1.80 GHz at ss_hot
+     - no AGC; headroom records from the dark cover the acquisition; bw_1g9 1.54 GHz at ss_hot
      - met
    * - R13
-     - tia_stability 55.3 deg (dark and 500 uA), tia_stability_mid 56.4 deg (250 uA), both ranges
+     - tia_stability 57.6 deg (dark and 500 uA), tia_stability_mid 58.3 deg (250 uA), both ranges
      - met
    * - R14
-     - vce at ff_hot 1.488 V (the cml's xqa2); duty at ss_cold 42.6 %; the sym common-mode loop
+     - vce at ff_hot 1.498 V (the cml's xqa2); duty at ss_cold 39.3 %; the sym common-mode loop
        rails at ss_cold
      - vce met; duty and symcm_stability at ss_cold open (pending)
    * - R15
-     - clamps as Nx 1 units with m; LVS of the core matches (signoff/core.toml)
-     - met on the layout; rows not yet on the extracted core (pending)
+     - clamps as Nx 1 units with m; LVS of the core matches (signoff/core.toml), and every row runs
+       on the extracted core
+     - met
    * - C1
      - startup and startup_ms settle against the dark operating point
      - met
    * - C2
-     - vce_dark_start 1.49 V worst
+     - vce_dark_start 1.498 V worst
      - met
    * - C3
      - ``tests/test_duty.py`` passes

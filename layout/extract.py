@@ -163,7 +163,7 @@ def schematic_devices():
             if model in subckts:
                 found += walk(model, nodes, prefix + words[0].lower() + "_")
             else:
-                found.append((prefix + words[0].lower(), model, nodes))
+                found.append((prefix + words[0].lower(), model, nodes, words[end:]))
         return found
 
     return walk("core", PORTS, "")
@@ -223,8 +223,11 @@ def main():
     # channel's two nets, a capacitor or diode by its two nets in order, a resistor by its two
     # nets or, for a bar of a cut resistor, by the inner node that names the chain.
     names = collections.defaultdict(list)
-    for name, model, nodes in schematic_devices():
+    settings = {}
+    for name, model, nodes, params in schematic_devices():
         names[key_of(model, nodes)].append("X" + name[1:])
+        # model switches that no layout shows, such as an npn13G2's selft, follow the schematic
+        settings["X" + name[1:]] = [p for p in params if p.lower().startswith("selft=")]
     taken, seen = collections.Counter(), collections.Counter()
 
     lines = []
@@ -243,7 +246,8 @@ def main():
         seen[base] += 1
         label = base if seen[base] == 1 else "%s_%d" % (base, seen[base] - 1)
         if kind == "Q":
-            text = "%s %s npn13G2 Nx=%d" % (label, " ".join(nodes[:4]), round(number(values["nx"])))
+            text = " ".join(["%s %s npn13G2 Nx=%d" % (label, " ".join(nodes[:4]), round(number(values["nx"])))]
+                            + settings.get(base, []))
         elif kind == "M":
             sizes = " ".join("%s=%s" % (k, values[k]) for k in ("w", "l", "as", "ad", "ps", "pd", "m") if k in values)
             text = "%s %s %s %s" % (label, " ".join(nodes[:4]), model, sizes.lower())

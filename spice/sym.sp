@@ -58,10 +58,4 @@ XRsb sb sn gnd rppd w=4u l=1.85u
 XRca sp ca gnd rppd w=2u l=2.54u
 XCc  ca cb cap_cmim w=68.3u l=68.3u ; 7 pF
 XRcb cb sn gnd rppd w=2u l=2.54u
-
-* wire estimates
-Cw_sp sp gnd 10f
-Cw_sn sn gnd 10f
-Cw_ls ls gnd 5f
-Cw_ld ld gnd 5f
 .ends sym

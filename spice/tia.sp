@@ -34,7 +34,7 @@ XMb2 vb2 pg vdd vdd sg13_hv_pmos w=6u l=0.4u as=1.8p ad=1.8p ps=12.6u pd=12.6u ;
 XCb2 vb2 gnd cap_cmim w=25.8u l=25.8u
 
 * X floor at vcas - Vbe: limits the fall of X on light-on edges
-XQfl vcc_ef vcas x gnd npn13G2 Nx=2
+XQfl vcc_ef vcas x gnd npn13G2 Nx=2 selft=0 ; off but in overload, so no self-heating: the kit's model stalls ngspice near zero current
 
 * emitter follower
 XQ3  vcc_ef x out gnd npn13G2 Nx=6
@@ -47,9 +47,4 @@ XMsw sw rate out gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=6p ad=6p ps=40.6u pd=40.
 XD1  in out gnd schottky_nbl1 Nx=1 m=8 ; unit devices with m, as the LVS deck extracts them
 XD2  out in gnd schottky_nbl1 Nx=1 m=2 ; few units: each adds its substrate pnp's flicker noise
 Cm_sw in sw 17.5f ; metal fingers beside the switch (layout/core.py): damps the loop's peak in the 3.5 Gb/s range
-
-* wire estimates
-Cw_in  in  gnd 3f
-Cw_x   x   gnd 3f
-Cw_out out gnd 5f
 .ends tia

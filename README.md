@@ -10,10 +10,10 @@ input levels.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices (`spice/`), and every figure
 below comes from a plain ngspice bench (`benches/`) run by the sign-off command. The core (tia,
-dummy and sym) is drawn by `layout/core.py` and passes DRC and LVS in `signoff/core.toml`, but the
-rows of `signoff/itarix.toml` still simulate its schematic, because on the extracted core the
-noise and bw_1g9 rows miss (see Pending). The Verilog-A model is not written yet, so no figure is
-from the model.
+dummy and sym) is drawn by `layout/core.py`, passes DRC and LVS in `signoff/core.toml`, and every
+row of `signoff/itarix.toml` simulates its extracted netlist; the blocks not drawn yet (cml,
+dcloop, bias) are simulated as schematics. The Verilog-A model (`model/itarix.va`) is fitted to
+those transistors at each corner by the `model` bench.
 
 ## Block diagram
 
@@ -53,52 +53,55 @@ from the model.
 
 ## Results
 
-Every figure is from the transistor-level schematic: the rows do not simulate the drawn core's
-extracted netlist yet, and no model is written yet. They come from the run of `.ci/run` on a clean
-clone of main (commit 172fade) on 2026-12-20 (`signoff run signoff/itarix.toml`, ngspice 45, the
-five corners of the locked limits, 30 mismatch seeds at tt). The worst corner of each row is
-given; doc/results.md has every corner.
+Every bench simulates the drawn core (tia, dummy and sym) as extracted from its layout by
+`layout/extract.py`, with the blocks not drawn yet (cml, dcloop, bias) as schematics; signoff's
+tables call such a netlist "schematic" because part of it is one. model_zt compares the Verilog-A
+model with those transistors. The figures come from `signoff run signoff/itarix.toml` on
+2026-12-20 on the tree of the commit that carries this table (ngspice 45, the five corners of the
+locked limits, 30 mismatch seeds at tt), the run that `.ci/run` makes. The worst corner of each
+row is given; doc/results.md has every corner.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
-| transimpedance, 3.5 Gb/s (zt) | >= 74 dBohm | 75.9 dBohm | ff_hot | met (78.5 at tt) |
-| -3 dB bandwidth, 3.5 Gb/s (bw) | >= 2.5 GHz | 3.63 GHz | ss_hot | met (5.52 at tt) |
-| transimpedance, 1.9 Gb/s (zt_1g9) | >= 80 dBohm | 84.5 dBohm | ff_hot | met |
-| -3 dB bandwidth, 1.9 Gb/s (bw_1g9) | >= 1.4 GHz | 1.80 GHz | ss_hot | met |
-| input-referred noise, 1 MHz to 5 GHz (noise) | <= 450 nA | 424.5 nA | ff_hot | met (375 at tt) |
-| noise, stretch (noise_stretch) | <= 350 nA | 424.5 nA | ff_hot | missed (stretch, gates nothing) |
-| eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 111 mV | ff_hot | met (151 at tt) |
+| transimpedance, 3.5 Gb/s (zt) | >= 74 dBohm | 76.5 dBohm | ff_hot | met (79.1 at tt) |
+| -3 dB bandwidth, 3.5 Gb/s (bw) | >= 2.5 GHz | 2.74 GHz | ss_hot | met (4.04 at tt) |
+| transimpedance, 1.9 Gb/s (zt_1g9) | >= 80 dBohm | 85.0 dBohm | ff_hot | met |
+| -3 dB bandwidth, 1.9 Gb/s (bw_1g9) | >= 1.4 GHz | 1.54 GHz | ss_hot | met |
+| input-referred noise, 1 MHz to 5 GHz (noise) | <= 450 nA | 422.8 nA | ff_hot | met (371 at tt) |
+| noise, stretch (noise_stretch) | <= 350 nA | 422.8 nA | ff_hot | missed (stretch, gates nothing) |
+| eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 120 mV | ff_hot | met (162 at tt) |
 | bit errors at the eye centre (function_tt, function) | 0 | 0 | all | met |
-| duty cycle at 1 mApp (duty) | 47 to 53 % | 42.6 % | ss_cold | missed at ss_cold and ss_hot (46.0 %), 47.1 to 47.9 % elsewhere |
-| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.69 / +0.69 mV | tt | met |
-| supply power (power) | <= 80 mW | 74.7 mW | tt | met |
-| DC-loop low corner (dc_loop_corner) | <= 200 kHz | 84.1 kHz | ff_cold | met |
-| largest npn collector-emitter voltage (vce) | <= 1.5 V | 1.492 V | ff_cold | met |
-| tia loop phase margin, dark and 500 uA, every crossing (tia_stability) | >= 45 deg | 55.3 deg | ff_cold | met |
-| DC-loop phase margin (loop_stability) | >= 45 deg | 64.5 deg | ff_hot | met |
-| start-up settling from a 1 us ramp (startup) | <= 500 us | 141 us | ss_hot | met |
-| model against transistors (model_zt) | <= 1 dB | none | | not built (pending) |
+| duty cycle at 1 mApp (duty) | 47 to 53 % | 39.3 % | ss_cold | missed at tt (44.8), ss_hot (41.8), ss_cold and ff_hot (46.8); 47.2 at ff_cold |
+| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.76 / +0.80 mV | tt | met |
+| supply power (power) | <= 80 mW | 74.8 mW | tt | met |
+| DC-loop low corner (dc_loop_corner) | <= 200 kHz | 88.5 kHz | ff_cold | met |
+| largest npn collector-emitter voltage (vce) | <= 1.5 V | 1.498 V | ff_hot | met (the cml's off side; 1.497 V at ff_cold, the tia's cascode) |
+| tia loop phase margin, dark and 500 uA, every crossing (tia_stability) | >= 45 deg | 57.6 deg | ff_hot | met |
+| DC-loop phase margin (loop_stability) | >= 45 deg | 64.4 deg | ff_hot | met |
+| start-up settling from a 1 us ramp (startup) | <= 500 us | 135 us | ss_hot | met |
+| model against transistors, 10 MHz to the bandwidth (model_zt) | <= 1 dB | 0.22 dB | ff_cold | met (a fit residual: the fit includes this band) |
 | sensitivity, stretch (sensitivity) | <= 6 uApp | none | | not built (pending) |
-| own: VCE from the dark start, through the acquisition (vce_dark_start) | <= 1.5 V | 1.492 V | ff_cold | met |
-| own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.058 V | ss_cold | missed (pending) |
-| own: start-up settling after a 1 ms ramp (startup_ms) | <= 500 us | 4.3 us | ss_hot | met |
+| own: VCE from the dark start, through the acquisition (vce_dark_start) | <= 1.5 V | 1.498 V | ff_hot | met |
+| own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.051 V | ss_cold | missed (pending) |
+| own: start-up settling after a 1 ms ramp (startup_ms) | <= 500 us | 3.5 us | ss_hot | met |
 | own: vcc_ef regulator margin (reg_stability) | >= 45 deg | 53.2 deg | ff_cold | met |
 | own: bandgap amplifier margin (bg_stability) | >= 45 deg | 88.2 deg | ff_cold | met |
-| own: tia loop margin at a 250 uA mean (tia_stability_mid) | >= 45 deg | 56.4 deg | ff_cold | met |
-| own: sym common-mode loop margin (symcm_stability, _mid) | >= 45 deg | 51.5 deg | ff_cold | no figure at ss_cold, where the loop rails (pending) |
+| own: tia loop margin at a 250 uA mean (tia_stability_mid) | >= 45 deg | 58.3 deg | ff_hot | met |
+| own: sym common-mode loop margin (symcm_stability, _mid) | >= 45 deg | 63.5 deg | ff_cold | no figure at ss_cold, where the loop rails (pending) |
 
-The drawn core, from `signoff run signoff/core.toml` in the same run (extracted layout): DRC 0
-errors with the kit's KLayout deck (density and antenna rules not run), LVS match (101 devices),
-area 0.189 mm2, the core's own row core_zt 70.3 dBohm at tt (at least 65), and the planted layout
-fault caught by LVS. doc/layout.md has the details.
+The drawn core, from `signoff run signoff/core.toml` in the same tree: DRC 0 errors with the kit's
+KLayout deck (density and antenna rules not run), LVS match (101 devices), area 0.192 mm2, the
+core's own row core_zt 68.5 dBohm worst (ff_cold, at least 65), and the planted layout fault
+caught by LVS. doc/layout.md has the details. Of the two planted circuit faults in the cml, the
+tenfold degeneration is caught by zt; the tenfold smaller tail leaves the ac bench without an
+operating point at ss_hot and is listed as a miss in `signoff/pending`.
 
 The eye at typical (from `make`) and the transimpedance at typical in both ranges and at three
-input means (from `make plots`), both on the schematic of commit 172fade:
+input means (from `make plots`), both on the extracted core of the commit that carries them:
 
 ![eye](doc/eye.png) ![transimpedance](doc/zt.png)
 
-Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. CI time: 689 s for the whole of `.ci/run` on 8 cores
-in that run (pytest 1 s, the drawn core's sign-off under a minute).
+Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C.
 
 ## Where the circuit departs from the plan
 
@@ -121,6 +124,11 @@ Each departure from architecture.md that a simulation forced (doc/failures.md ha
   twice the slew boost's current, so the acquisition from the dark has no wrong-way start.
 - bias: vcas is two Vbe plus ~0.19 V; vcc_ef is a regulator on a bandgap with a 1.5 mA floor load,
   which holds its margin above 45 deg with the followers' current off the rail.
+- The drawn core's parasitics moved four values (doc/failures.md, Extracted core): a 17.5 fF metal
+  finger capacitor from in to sw in each stage damps the tia loop's 3 GHz peak in the 3.5 Gb/s
+  range; the X damping is Rda 257.7 um and Rdb 114.4 um of rsil, so the 1.9 Gb/s range is damped
+  less; the sym common-mode loop's zero resistor is 5 kohm; and the cml's emitter resistors are
+  1.1 ohm, which holds the off side's VCE under 1.5 V at ff_hot.
 - The 250 uA mean's loop margins are their own rows (tia_stability_mid, symcm_stability_mid) in a
   bench of their own (stab_mid), so that an operating point lost there leaves the other margins
   standing.
@@ -134,6 +142,7 @@ Each departure from architecture.md that a simulation forced (doc/failures.md ha
 |---|---|---|
 | `make sim BENCH=ac CORNER=tt` | one bench at one corner, while working | no |
 | `make plots` | the eye and the transimpedance at typical, doc/eye.png and doc/zt.png | no |
+| `make model` | build/itarix.osdi from model/itarix.va (OpenVAF) | yes, before sign-off |
 | `make layout` | build/core.gds, build/core_extracted.spice, build/core_lvs.sp, doc/core_layout.png | yes, before sign-off |
 | `make corners` | each block's short benches at eight crossed corners, doc/crossed_corners.md's table | no |
 | `make mismatch` | the offset's 30 seeds at ss_hot and ff_cold, doc/mismatch.md | no |
@@ -153,16 +162,16 @@ sign-off ends SIGNOFF FAIL.
   (`layout/`).
 - Python 3 with numpy, scipy, matplotlib and pytest (`itarix/`: raw reader, eye, duty cycle, offset,
   loop margins, settling, worst-of-lanes, plots).
-- OpenVAF, for the Verilog-A model (not used yet).
+- OpenVAF, which compiles the Verilog-A model (`make model`, build/itarix.osdi), loaded by every
+  simulation of `signoff/itarix.toml`.
 
 ## Pending
 
 `signoff/pending` lists every row not met and every part not built yet, each with its reason; CI
-prints it. Now: duty at ss_hot and ss_cold, the project's own row x_room at ss_cold, and the sym
-common-mode loop's margin at ss_cold (railed, so no figure), each with three recorded attempts or
-its reason; the rows on the extracted core (there the tia loop peaks near 3 GHz, noise reads 528 nA at
-ff_hot and bw_1g9 1.36 GHz at ss_hot); the Verilog-A model with model_zt and the `sens` bench; the datasheet; and the
-planted fault that must move a figure of the model.
+prints it. Now: duty (missed at four corners on the extracted core) and the project's own row
+x_room at ss_cold, each with three recorded attempts; the sym common-mode loop's margin at ss_cold
+(railed, so no figure); the cml tail fault, which the zt row cannot judge at ss_hot; the `sens`
+bench; the datasheet; and the planted fault that must move a figure of the model.
 
 ## Documents
 
@@ -172,5 +181,6 @@ planted fault that must move a figure of the model.
 - `doc/layout.md`: the drawn core, its matching, DRC, LVS and extraction.
 - `doc/crossed_corners.md` and `doc/mismatch.md`: the runs outside CI.
 - Simulation settings that bear on figures: every bench runs with `.option gmin=1e-15` (the kit's
-  Schottky model makes flicker noise from ngspice's default gmin leakage) and `rshunt=1e11`
-  (operating-point convergence, every bench alike, set in `signoff/itarix.toml`); see doc/failures.md.
+  Schottky model makes flicker noise from ngspice's default gmin leakage), `rshunt=5e10` and
+  `abstol=1e-11` (operating-point convergence, every bench alike, set in `signoff/itarix.toml` and
+  `signoff/core.toml`), and the tia's X floor npn with `selft=0`; see doc/failures.md.

@@ -142,6 +142,27 @@ the trim reference `ntb` (0.35 against 0.19 V). 0.1 uA keepers on both fixed nei
 ac and stab at ss_cold and startup at ff_cold even with rshunt 1e11: reverted. The solution is well
 defined; the solver's path to it is not. Open: rshunt=1e11 stays; the next try steps rshunt one
 decade at a time and reads which block changes state.
+On the extracted core (commit 503d50b, clean-clone CI run) the first operating point of the eye
+bench at ss_cold and of the headroom bench at ss_hot failed every ngspice method, after the cml's
+emitter resistors changed; before that change both had converged. ngspice names the X floor
+(xtia_xqfl, off, with its collector below its emitter) as the device in trouble, here and in every
+later failure. Bisected on scratch copies of the two decks: the schematic tia and dummy in place of
+their extraction converge, and so does swapping in only their MOS, only their resistors, or only
+their npn and Schottky devices, so Newton is marginal there and any small change moves it across.
+Settings tried on the failing decks, then in full sign-off runs:
+- gmin 1e-12 or 1e-13, itl1=500, 100 gmin or source steps, pivrel 1e-2, vntol 1e-5: fail both.
+- rshunt=1e10: converges both; the full run lost stab at ff_hot, stab_mid at ff_hot and the
+  headroom record at tt.
+- abstol=1e-11 (10 pA in place of 1 pA): converges both; the full run lost the start-up record at
+  ss_cold ('timestep too small' 17 us in, at the X floor). selft=0 on the X floor (no
+  self-heating) mends that record; the next full run lost the headroom operating point at ff_hot.
+- abstol=1e-11 with noopiter, or with rshunt=3e10: each full run lost one case (stab at ff_hot,
+  start-up at ff_cold).
+- abstol=1e-11 with rshunt=5e10 converged all seven decks that had failed in any run.
+Fix: every bench runs with abstol=1e-11 and rshunt=5e10 (50 pA a node at 2.5 V), and the X floor
+has no self-heating (it conducts only on overload edges). The smallest branch current that a
+figure rests on is the integrator's 96 nA tail. Open: the X floor, normally off with its collector
+below its emitter, is where Newton stalls; an hv nmos floor would avoid the bipolar junctions there.
 
 ## Loop margins and operating points at the added stab cases
 
@@ -433,3 +454,25 @@ emitter resistors 2.2 -> 1.1 ohm, which lifts the tail node by the on side's 10 
 extracted core. zt rose 0.45 dB and bw at ss_hot fell from 2.746 to 2.738 GHz. The margin to the row
 is under 5 mV.
 
+
+## Verilog-A model
+- Operating point at tt: the first cut had an unbounded linear sink and a plain gm-C state, and
+  ngspice reported a singular matrix at in and the state, then settled at in = 2.3 V with the state
+  at -11 kV. Cause: the integrator's row loses its entries once the CML limits, and an unbounded
+  sink then has a false solution. Fix: the sink is limited by a tanh (+-1 mA), and the state
+  equation is scaled by gm_loop with a DC gain of 1e6.
+- Clamp law at tt: a pure diode law across Rf fitted only with n of 2.1 (light) and 4.0 (dark),
+  about 10 % off. Fix: a series resistance in each diode branch, 0.2 % rms at tt.
+- Loop-open DC deck at ss_hot: with both the signal sink and the trim moved onto 0.8 V holds,
+  ngspice found no operating point (trouble at xtia_xqfl); holding the integrator output at its
+  dark value, with or without a nodeset of every node, failed the same way. Fix: only the signal
+  sink is held, at the dark v(in), and the loop stays closed through the trim, which rails past a
+  few tens of uA.
+- Dark-side clamp record at ff_cold: a +-700 uA sweep never reached the dark-side knee, so the fit
+  refused it. Fix: the sweep reaches +-1 mA.
+- CML transfer at ss_cold: a 2 uA sweep of the whole chip lost its operating point at 14 uA, where
+  the trim rails inside the buffer's linear range. Fix: the CML's tanh is read from the cml cell
+  alone.
+- Agreement at ff_cold: the staged fits gave zt_err_db 0.62 dB, with the tia off by up to 0.8 dB
+  between 6 and 8 GHz. Fix: cf across Rf and a joint refinement on Zt's magnitude over the row's
+  band (0.22 dB). The figure is therefore a fit residual over the judged band, not a prediction.
