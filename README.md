@@ -101,7 +101,8 @@ input means (from `make plots`), both on the extracted core of the commit that c
 
 ![eye](doc/eye.png) ![transimpedance](doc/zt.png)
 
-Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C.
+Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. `.ci/run` on a clean clone of commit 5e6b064 took
+725 s on 8 cores and gave the figures above exactly.
 
 ## Where the circuit departs from the plan
 
@@ -179,7 +180,8 @@ bench; the datasheet; and the planted fault that must move a figure of the model
 - `doc/design_review.rst`: the review table, findings R1 to R15 and cases C1 to C3, each with what covers it.
 - `doc/failures.md`: each design failure met, its cause and its fix, with every recorded attempt.
 - `doc/layout.md`: the drawn core, its matching, DRC, LVS and extraction.
-- `doc/crossed_corners.md` and `doc/mismatch.md`: the runs outside CI.
+- `doc/crossed_corners.md` and `doc/mismatch.md`: the runs outside CI (the crossed corners on the
+  extracted core in section 5; the mismatch at ss_hot and ff_cold last ran on the schematic).
 - Simulation settings that bear on figures: every bench runs with `.option gmin=1e-15` (the kit's
   Schottky model makes flicker noise from ngspice's default gmin leakage), `rshunt=5e10` and
   `abstol=1e-11` (operating-point convergence, every bench alike, set in `signoff/itarix.toml` and

@@ -110,3 +110,42 @@ corners at 2.625 V with wcs resistors. What still stops working or misses, and w
 - vce and vce_dark_start miss at the two cold corners at 2.625 V (1.53 and 1.54 V), and x_room at
   the two cold corners at 2.375 V (0.038 and 0.061 V against 0.1 V).
 - zt at ss_hot_rcb (74.47 dBohm) keeps less than 0.5 dB of margin.
+
+## 5. Extracted core
+
+The figures below are from the extracted core of commit 5e6b064 (every row of signoff/itarix.toml
+on it, with the schematics of cml, dcloop and bias), run by `make corners` on 2026-12-20, whose
+table doc/crossed_corners.py printed.
+
+| row | limit | ss_hot_hv | ss_cold_hv | ff_hot_lv | ff_cold_lv | ff_hot_rcw | ff_cold_rcw | ss_hot_rcb | ss_cold_rcb |
+|---|---|---|---|---|---|---|---|---|---|
+| zt | >= 74 dBohm | 79.4 | 81.42 | 76.4 | 79.11 | 80.77 | 83.48 | 75.04 | 77.08 |
+| bw | >= 2.5 GHz | 3.034 | 4.573 | 3.821 | 5.822 | 3.273 | 5.119 | 3.433 | 4.979 |
+| power | <= 80 mW | 78.13 | 78 | 71.59 | 71.32 | 79.66 | 79.78 | 70.12 | 69.47 |
+| zt_1g9 | >= 80 dBohm | 87.95 | 90.21 | 84.91 | 87.87 | 89.5 | 92.43 | 83.32 | 85.58 |
+| bw_1g9 | >= 1.4 GHz | 1.755 | 2.631 | 2.139 | 3.168 | 1.94 | 2.927 | 1.9 | 2.783 |
+| dc_loop_corner | <= 200 kHz | 36.46 | 81.7 | 36.7 | 84.77 | 41.28 | 101.9 | 31.84 | 68.67 |
+| vce | <= 1.5 V | 1.465 | **1.532** | 1.329 | 1.405 | 1.471 | **1.547** | 1.377 | 1.403 |
+| tia_stability | >= 45 deg | 59.67 | 58.33 | 62.92 | 66.2 | 53.47 | 57.73 | 72.88 | 68.68 |
+| loop_stability | >= 45 deg | 64.79 | 69.67 | 64.29 | 67.84 | 65.36 | 69.71 | 64.1 | 66.98 |
+| startup | <= 500 us | 128.3 | 90.89 | 111.3 | none | 94.53 | 69.1 | 174.8 | 109.5 |
+| vce_dark_start | <= 1.5 V | 1.465 | **1.532** | 1.329 | 1.405 | 1.471 | **1.547** | 1.377 | 1.403 |
+| x_room | >= 0.1 V | 0.334 | 0.2066 | 0.2117 | **0.03337** | 0.3184 | 0.2257 | 0.1125 | **0.06112** |
+| reg_stability | >= 45 deg | 56.91 | 55.17 | 55.89 | 53.33 | 54.3 | 51.85 | 58.48 | 56.63 |
+| bg_stability | >= 45 deg | 88.51 | 88.24 | 88.57 | 88.31 | 88.17 | 87.83 | 88.88 | 88.68 |
+| symcm_stability | >= 45 deg | 70.95 | 83.82 | 64.88 | 75.79 | 69.71 | 72.37 | 77.05 | none |
+
+Every block works at every crossed corner but one case, and the small-signal, loop and power rows
+hold everywhere. The power row (specified at tt) reaches 79.8 mW at ff_cold_rcw. The list below is
+what stops working or misses; none of it is mended, and none is a row of signoff/itarix.toml,
+whose corners are the locked ones.
+- startup at ff_cold_lv: the 1 us ramp's record stops with 'timestep too small' 12.2 us in, at the
+  tia's X floor (xtia_xqfl), so the start-up is not shown there. The X floor is also where the
+  locked corners' operating points stalled (doc/failures.md, Whole chip).
+- vce and vce_dark_start at the two cold corners at 2.625 V: 1.532 V (ss_cold_hv) and 1.547 V
+  (ff_cold_rcw), against 1.497 V at the locked ff_cold.
+- x_room at the two cold corners at 2.375 V: 0.033 V (ff_cold_lv) and 0.061 V (ss_cold_rcb), the
+  same dark-side headroom that misses at the locked ss_cold (pending).
+- symcm_stability at ss_cold_rcb: the sym common-mode loop is railed in every case, as at the
+  locked ss_cold, so it has no margin to read.
+
