@@ -6,7 +6,6 @@ compiled model in the same bench environment, and prints its transimpedance erro
 with the fitted parameters.
 """
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -37,16 +36,13 @@ def sink_held(text, level):
     beyond that sees the tia's own feedback branch and the buffer's limit. Opening the trim as
     well left no operating point at ss_hot."""
     cards = netlist.cards(text)
-    start, end = netlist.block(cards, "itarix")
-    hits = [i for i in range(start + 1, end) if cards[i].startswith("x") and
-            [w for w in cards[i].split() if "=" not in w][-1] == "dcloop"]
-    if len(hits) != 1:
-        raise netlist.NetlistError(f"expected one dcloop instance in itarix, found {len(hits)}")
-    words = cards[hits[0]].split()
+    _, end = netlist.block(cards, "itarix")
+    hit = netlist.only_instance(cards, "itarix", "dcloop")
+    words = cards[hit].split()
     if words[3] != "in":
         raise netlist.NetlistError("the dcloop's sink does not drive `in`")
     words[3] = "isig_hold"
-    cards[hits[0]] = " ".join(words)
+    cards[hit] = " ".join(words)
     cards[end:end] = [f"vhold_sig isig_hold gnd dc {level:.6g}"]
     return "\n".join(cards) + "\n"
 
@@ -131,15 +127,7 @@ def model_deck(params):
 
 def simulate(folder, name, text):
     (folder / name).write_text(text)
-    log = folder / (Path(name).stem + ".log")
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-    if spicelog.fell_back(text):
-        bad.append("an operating point did not converge (transient start-up fallback)")
-    if done.returncode or bad:
-        raise SystemExit(f"model: ngspice failed ({done.returncode}): {bad[:3]}; see {log}")
+    spicelog.run(folder, name, "model")
 
 
 # --------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 schematic core or on the flat extracted one.
 """
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -83,16 +82,13 @@ def probe_tia(text, tias):
 
 def probe_top(text):
     cards = netlist.cards(text)
-    start, end = netlist.block(cards, "itarix")
-    hits = [i for i in range(start + 1, end) if cards[i].split()[0].startswith("x") and
-            [w for w in cards[i].split() if "=" not in w][-1] == "dcloop"]
-    if len(hits) != 1:
-        raise SystemExit(f"stab: expected one dcloop instance in itarix, found {len(hits)}")
-    words = cards[hits[0]].split()
+    _, end = netlist.block(cards, "itarix")
+    hit = netlist.only_instance(cards, "itarix", "dcloop")
+    words = cards[hit].split()
     if words[1:3] != ["outp", "outn"]:
         raise SystemExit("stab: the dcloop does not sense outp and outn")
     words[1:3] = ["senp_b", "senn_b"]
-    cards[hits[0]] = " ".join(words)
+    cards[hit] = " ".join(words)
     cards[end:end] = ["vinjp senp_b outp dc 0 ac 0", "vinjn senn_b outn dc 0 ac 0",
                       "iinjp 0 outp dc 0 ac 0", "iinjn 0 outn dc 0 ac 0"]
     return "\n".join(cards) + "\n"
@@ -233,19 +229,6 @@ def loop_margin(folder, rng, mean):
     return pv["frequency"], loop.middlebrook(tv, ti)
 
 
-def simulate(folder, name):
-    # the log is written as ngspice runs, so a run stopped at the bench's time-out still leaves one
-    log = folder / (Path(name).stem + ".log")
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [l for l in text.splitlines() if l.lower().startswith(("error", "fatal")) or "aborted" in l]
-    if spicelog.fell_back(text):
-        bad.append("an operating point did not converge (transient start-up fallback)")
-    if done.returncode or bad:
-        raise SystemExit(f"stab: ngspice failed ({done.returncode}): {bad[:3]}; see {log}")
-
-
 def report(title, f, T, unit, scale):
     for fc, pm in loop.margins(f, T):
         print(f"* {title}: crossing at {fc / scale:.4g} {unit}, margin {pm:.1f} deg")
@@ -255,9 +238,9 @@ def report(title, f, T, unit, scale):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     path, tias, loops = deck(folder)
-    simulate(folder, path.name)
+    spicelog.run(folder, path.name, "stab")
     if MODE["alone"]:
-        simulate(folder, "stab_bias.sp")
+        spicelog.run(folder, "stab_bias.sp", "stab")
 
     # shunt-feedback tias
     tia = {}

@@ -81,6 +81,15 @@ def on_pin(cards, subckt, net, pin, models):
     return found
 
 
+def only_instance(cards, subckt, model):
+    """Index of the card of the one instance of `model` in `subckt`; none or several is an error."""
+    start, end = block(cards, subckt)
+    hits = [i for i in range(start + 1, end) if cards[i][0] == "x" and _instance(cards[i])[2] == model]
+    if len(hits) != 1:
+        raise NetlistError(f"expected one {model} instance in {subckt}, found {len(hits)}")
+    return hits[0]
+
+
 def fingers(cards, subckt, device):
     """Names of the lines that one device of the schematic became in a flat extraction: `device`
     itself and its fingers `device`_1, `device`_2 ..."""

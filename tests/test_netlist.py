@@ -3,6 +3,7 @@
 # ==========================================================================
 import pytest
 
+from itarix import netlist
 from itarix.netlist import npn_instances
 
 TEXT = """
@@ -72,3 +73,14 @@ def test_on_pin_and_fingers():
     assert on_pin(lines, "core", "g", 1, {"sg13_hv_pmos"}) == ["xb_xm", "xb_xm_1", "xb_xm_10", "xb_xmx"]
     assert fingers(lines, "core", "xb_xm") == ["xb_xm", "xb_xm_1", "xb_xm_10"]
     assert fingers(lines, "core", "xb_xq") == []
+
+
+def test_only_instance_finds_the_one_and_refuses_none_or_two():
+    text = ".subckt top a b\nXa a b leaf\nXb a b other\n.ends top\n"
+    cards = netlist.cards(text)
+    assert cards[netlist.only_instance(cards, "top", "leaf")].startswith("xa")
+    with pytest.raises(netlist.NetlistError, match="found 0"):
+        netlist.only_instance(cards, "top", "missing")
+    twice = netlist.cards(text.replace("Xb a b other", "Xb a b leaf"))
+    with pytest.raises(netlist.NetlistError, match="found 2"):
+        netlist.only_instance(twice, "top", "leaf")
