@@ -442,6 +442,11 @@ the schematic's solution at ss_cold still failed. Fix: layout/extract.py merges 
 MOS (same model, size, gate, body and channel nets) into one device with m, its diffusion areas and
 perimeters averaged on each net. After it, every ac point converged at the five corners.
 
+duty at 1 mApp fell on the extracted core to 44.8 % at tt and 39.3 % at ss_cold (47.1 and 42.6 % on
+the schematic; signoff run on the extracted core, 2026-12-20). With the in-to-sw finger capacitors
+taken out of the extracted netlist it reads 43.2 % at tt, so they help. Not fixed: duty stays
+pending with the headroom redesign's three attempts.
+
 Drawing the seven-bar damping chains moved an emitter stub of the sym pair onto a half grid point
 and KLayout's deck flagged two Via2 of 0.185 um (V2.a). Fix: via squares are centred on the 5 nm
 grid before they are drawn.
