@@ -9,7 +9,7 @@ CORNER ?= tt
 
 CROSSED := ss_hot_hv,ss_cold_hv,ff_hot_lv,ff_cold_lv,ff_hot_rcw,ff_cold_rcw,ss_hot_rcb,ss_cold_rcb
 
-.PHONY: all includes model eye plots test pytest signoff layout sim corners mismatch clean
+.PHONY: all includes model eye plots datasheet test pytest signoff layout sim corners mismatch records clean
 
 all: eye
 
@@ -33,6 +33,11 @@ eye: includes model
 plots: eye
 	signoff sim signoff/itarix.toml ac --corner tt
 	$(PYTHON) benches/post.py ac build/signoff/itarix.sim.ac/spec/ac/tt --plot doc/zt.png
+
+# Reads the last full sign-off run (make test, or .ci/run) and the model's records; draws nothing
+# that either lacks.
+datasheet:
+	$(PYTHON) doc/datasheet.py --run build/signoff/itarix --records doc/model_records.csv --out doc
 
 test: pytest signoff
 
@@ -69,6 +74,10 @@ corners: includes model
 mismatch: includes model
 	signoff sim signoff/itarix.toml offset --corner ss_hot,ff_cold --samples 30 -j 2 --out build/signoff/mismatch
 	cat build/signoff/mismatch/spec/table.md
+
+# Records too long for CI, on the model fitted at tt; doc/model_records.md records failures too.
+records: model layout
+	$(PYTHON) benches/records.py
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
-* Itarix bench environment (architecture.md, Benches and figures). Included by every bench deck;
-* the deck adds the photocurrent source Ipd (from node 0 into node pd) and its analyses.
+* Itarix bench environment, included by every bench deck. The deck adds the photocurrent source
+* into node pd (Ipd, or Gpd in the model's PRBS15 decks) and its analyses.
 * Supply through a bond wire like the input's; the deck sets startup_ramp (1: from 0 V in 1 us).
 Vsup vsup 0 DC {vdd} PWL(0 {vdd*(1-startup_ramp)} 1u {vdd})
 Lsup vsup vsup_w 1n

@@ -17,7 +17,7 @@ from itarix import model, netlist, raw, spicelog  # noqa: E402
 
 TIA_OUT = "xdut.xcore.vs"          # tia output: the same name in the schematic and the extracted core
 SWEEP = "ac dec 40 100 20e9"
-NOISE = "noise v(outp,outn) ipd dec 20 1e5 5e9"
+NOISE = "noise v(outp,outn) ipd dec 20 1e5 10e9"   # past 5 GHz: a dec sweep stops at its last grid point
 NOISE_BAND = (1e6, 5e9)             # the noise row's band
 FIT_START = 10e6                    # fits and the comparison start here
 FIT_STOP = 1.5                      # fits run to this multiple of the transistors' -3 dB frequency
@@ -56,8 +56,8 @@ def circuit(top):
     return header + cells + upper + top
 
 
-def environment():
-    return ".param startup_ramp=0\n" + (ROOT / "benches" / "env.inc").read_text() + "Ipd 0 pd DC 0 AC 1\n"
+def environment(source="Ipd 0 pd DC 0 AC 1"):
+    return ".param startup_ramp=0\n" + (ROOT / "benches" / "env.inc").read_text() + source + "\n"
 
 
 def control(lines):
@@ -108,10 +108,17 @@ def cml_deck(op):
         "\n".join(bench) + "\n" + control(lines)
 
 
-def model_deck(params):
+def model_card(params):
+    """The itarix subcircuit as the compiled model with these parameters."""
     names = sorted(params)
     card = [".model itarix_fit itarix"] + ["+ " + " ".join(f"{n}={params[n]:.10g}" for n in names[i:i + 4])
                                              for i in range(0, len(names), 4)]
+    wrapper = [".subckt itarix in outp outn ibias rate vdd gnd",
+               "Nmodel in outp outn ibias rate vdd gnd itarix_fit", ".ends itarix"]
+    return "\n".join(wrapper + card) + "\n"
+
+
+def model_deck(params):
     lines = []
     for rate, alter in RANGES.items():
         lines += ["reset"] + alter + ["op", f"write va_op_r{rate}.raw v(in) v(outp) v(outn)",
@@ -119,10 +126,8 @@ def model_deck(params):
         if rate == "35":
             lines += [NOISE, "setplot noise1", "write va_noise_r35.raw inoise_spectrum onoise_spectrum"]
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    wrapper = [".subckt itarix in outp outn ibias rate vdd gnd",
-               "Nmodel in outp outn ibias rate vdd gnd itarix_fit", ".ends itarix"] + card
     return "* Itarix model: the fitted Verilog-A model (written by benches/model.py)\n" + header + \
-        "\n".join(wrapper) + "\n" + environment() + control(lines)
+        model_card(params) + environment() + control(lines)
 
 
 def simulate(folder, name, text):
@@ -164,10 +169,7 @@ def noise_rms(folder, name, zt_mid):
     """Output noise integrated over the noise row's band, over the midband transimpedance (A rms)."""
     p = raw.last(folder / name, repeated="number")
     f, out = p["frequency"], p["onoise_spectrum"] ** 2
-    band = (f >= NOISE_BAND[0]) & (f <= NOISE_BAND[1])
-    if band.sum() < 20:
-        raise model.FitError("the noise record does not cover the band")
-    return float(np.sqrt(np.trapezoid(out[band], f[band])) / zt_mid), f, p["inoise_spectrum"] ** 2
+    return float(np.sqrt(model.band_integral(f, out, *NOISE_BAND)) / zt_mid), f, p["inoise_spectrum"] ** 2
 
 
 def fully_switched(v_out, what):
@@ -282,11 +284,9 @@ def compare(folder, params, env, temp, records, corners, found):
     return figures
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    env = model.environment((ROOT / "benches" / "env.inc").read_text())
-
+def fit_and_compare(folder, env, temp):
+    """Transistor runs in `folder` at the run's corner, the fit, and the compiled model's own run:
+    (parameters, figures). The sens bench fits through here as well."""
     simulate(folder, "model_tr_ac.sp", transistor_ac_deck())
     op = point(folder, "tr_op_r35.raw")
     simulate(folder, "model_tr_dc.sp", transistor_dc_deck(op["v(in)"]))
@@ -294,7 +294,14 @@ def main():
     params, records, corners, found = fit(folder, env, temp)
 
     simulate(folder, "model_va.sp", model_deck(params))
-    figures = compare(folder, params, env, temp, records, corners, found)
+    return params, compare(folder, params, env, temp, records, corners, found)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    env = model.environment((ROOT / "benches" / "env.inc").read_text())
+    params, figures = fit_and_compare(folder, env, temp)
 
     print(f"* model fitted at {os.environ.get('SIGNOFF_CORNER', '?')}, {temp:g} C; parameters in SI units")
     for name in sorted(params):

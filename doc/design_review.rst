@@ -154,7 +154,7 @@ cml, dcloop and bias.
      - startup 77 to 135 us; startup_ms 0 to 3.5 us after the ramp ends
      - met
    * - R4
-     - noise 329.8 to 422.8 nA (ff_hot); the in-to-sw finger capacitors damp the loop's 3 GHz peak
+     - noise 341.3 to 443.0 nA (ff_hot), integrated to exactly 5 GHz; the in-to-sw finger capacitors damp the loop's 3 GHz peak
      - met
    * - R5
      - bw 2.74 GHz and bw_1g9 1.54 GHz at ss_hot

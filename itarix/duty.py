@@ -1,3 +1,6 @@
+# ==========================================================================
+# duty.py  duty cycle of a differential record
+# ==========================================================================
 """Duty cycle of a differential record against the sent pattern.
 
 Each run of equal sent bits is measured between its two zero crossings, in unit intervals, and the

@@ -1,3 +1,6 @@
+# ==========================================================================
+# eye.py  eye opening and bit errors
+# ==========================================================================
 """Eye opening and bit errors of a differential record against the sent pattern.
 
 Opening at a sampling instant: the lowest sample of a sent '1' minus the highest sample of a sent '0'.

@@ -1,3 +1,6 @@
+# ==========================================================================
+# lanes.py  worst of several lanes
+# ==========================================================================
 """The worst of several lanes (ranges, input levels, records), whatever order they come in."""
 
 

@@ -179,6 +179,25 @@ def low_corner(f, z):
     return _crossing(f, z, level, below[-1] + 1, below[-1])
 
 
+def band_integral(f, density, start, stop, least=20):
+    """Integral of a positive density over exactly start to stop, the ends interpolated in log-log
+    between the record's points; the record must cover the band with at least `least` points."""
+    f, density = np.asarray(f, float), np.asarray(density, float)
+    if len(f) != len(density) or len(f) < 2 or np.any(np.diff(f) <= 0):
+        raise FitError("the density record is not a rising frequency sweep")
+    if f[0] > start or f[-1] < stop:
+        raise FitError(f"the record, {f[0]:.4g} to {f[-1]:.4g} Hz, does not cover {start:.4g} to {stop:.4g} Hz")
+    inside = (f > start) & (f < stop)
+    if inside.sum() < least:
+        raise FitError(f"fewer than {least} points from {start:.4g} to {stop:.4g} Hz")
+    if np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise FitError("the density record holds a value that is not positive")
+    ends = np.exp(np.interp(np.log([start, stop]), np.log(f), np.log(density)))
+    grid = np.concatenate([[start], f[inside], [stop]])
+    values = np.concatenate([[ends[0]], density[inside], [ends[1]]])
+    return float(np.trapezoid(values, grid))
+
+
 def zt_error_db(f, z_model, z_ref, start, stop):
     """Largest |20 log |z_model / z_ref||, over the points from start to stop and at stop itself."""
     f, a = _checked(f, z_model)

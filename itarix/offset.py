@@ -1,3 +1,6 @@
+# ==========================================================================
+# offset.py  dark output offset
+# ==========================================================================
 """Output offset: the time-weighted mean of v(outp) - v(outn) over the last part of a dark record."""
 import numpy as np
 

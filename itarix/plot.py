@@ -1,4 +1,7 @@
-"""The eye plot: the record folded over two unit intervals around the sampling instant."""
+# ==========================================================================
+# plot.py  eye and transimpedance plots
+# ==========================================================================
+"""Eyes folded over two unit intervals around the sampling instant, and transimpedance curves."""
 import matplotlib
 
 matplotlib.use("Agg")
@@ -6,10 +9,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def eye_plot(path, t, v, ui, start, skip, count, delay, title):
+def eye_axes(ax, t, v, ui, start, skip, count, delay):
     t, v = np.asarray(t), np.asarray(v)
     t0 = start + skip * ui + delay - ui
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     for k in range(count - 1):
         a = t0 + k * ui
         sel = (t >= a) & (t <= a + 2 * ui)
@@ -17,24 +19,33 @@ def eye_plot(path, t, v, ui, start, skip, count, delay, title):
     ax.axvline(ui * 1e12, color="grey", lw=0.6, ls="--")
     ax.set_xlabel("time (ps)")
     ax.set_ylabel("v(outp) - v(outn) (mV)")
-    ax.set_title(title, fontsize=9)
     ax.grid(alpha=0.3)
+
+
+def eye_plot(path, t, v, ui, start, skip, count, delay, title):
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    eye_axes(ax, t, v, ui, start, skip, count, delay)
+    ax.set_title(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
 
 
-def zt_plot(path, curves, title):
+def zt_axes(ax, curves):
     """Transimpedance against frequency; curves: [(label, f, |Zt|)]."""
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     for label, f, z in curves:
         ax.semilogx(f, 20 * np.log10(z), label=label)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("|v(outp) - v(outn)| / Ipd (dBohm)")
     ax.set_ylim(bottom=40)
-    ax.set_title(title, fontsize=9)
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=7)
+
+
+def zt_plot(path, curves, title):
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    zt_axes(ax, curves)
+    ax.set_title(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

@@ -1,3 +1,6 @@
+# ==========================================================================
+# raw.py  strict ngspice raw-file reader
+# ==========================================================================
 """A strict reader of ngspice raw files, binary and ascii.
 
 Each plot's header, variable count, point count and data length are checked; a truncated or garbled

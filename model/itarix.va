@@ -35,10 +35,10 @@ module itarix(in, outp, outn, ibias, rate, vdd, gnd);
     parameter real r_out       = 6          from (0:inf);   // follower's 1/gm at 4.5 mA, not fitted
 
     // clamp: antiparallel diodes with series resistance across Rf
-    parameter real is_light    = 2.102e-9   from (0:inf);
+    parameter real is_light    = 2.108e-9   from (0:inf);
     parameter real n_light     = 1.113      from (0:inf);
     parameter real rs_light    = 167.2      from (0:inf);
-    parameter real is_dark     = 63.04e-12  from (0:inf);
+    parameter real is_dark     = 63.51e-12  from (0:inf);
     parameter real n_dark      = 0.9467     from (0:inf);
     parameter real rs_dark     = 750.8      from (0:inf);
 
@@ -58,7 +58,7 @@ module itarix(in, outp, outn, ibias, rate, vdd, gnd);
     parameter real g_sink      = 1e-3       from (0:inf);   // only gm_loop g_sink / c_loop is fitted
     parameter real i_sink      = 1e-3       from (0:inf);   // sink limit, either sign
     parameter real loop_gain   = 1e6        from (0:inf);
-    parameter real v_offset    = 18.62e-6;
+    parameter real v_offset    = 31.05e-6;
 
     // input-referred noise
     parameter real in_white    = 9.522e-24  from [0:inf);

@@ -344,3 +344,31 @@ def test_compiled_model_matches_the_response(defaults, env, tmp_path):
         zt = p["v(outp)"] - p["v(outn)"]
         expected = model.response(p["frequency"], params, env, rate)["zt"]
         assert np.max(np.abs(20 * np.log10(np.abs(zt / expected)))) < 1e-3
+
+
+# --------------------------------------------------------------------------
+# band integral of a noise density
+# --------------------------------------------------------------------------
+def test_band_integral_reaches_exactly_the_band_edges():
+    # a grid of 20 a decade from 100 kHz has no point at 5 GHz: the last below it is 4.47 GHz
+    f = np.logspace(5, 10, 101)
+    white = model.band_integral(f, np.full_like(f, 4e-24), 1e6, 5e9)
+    assert white == pytest.approx(4e-24 * (5e9 - 1e6), rel=1e-9)
+    flicker = model.band_integral(f, 1e-12 / f, 1e6, 5e9)
+    assert flicker == pytest.approx(1e-12 * np.log(5e3), rel=2e-3)
+
+
+@pytest.mark.parametrize("broken", ["short", "falling", "zero", "nan"])
+def test_band_integral_of_a_garbled_record_fails(broken):
+    f = np.logspace(5, 10, 101)
+    density = np.full_like(f, 4e-24)
+    if broken == "short":
+        f, density = f[:90], density[:90]
+    elif broken == "falling":
+        f = f[::-1]
+    elif broken == "zero":
+        density[50] = 0
+    else:
+        density[50] = np.nan
+    with pytest.raises(model.FitError):
+        model.band_integral(f, density, 1e6, 5e9)

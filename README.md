@@ -13,7 +13,8 @@ below comes from a plain ngspice bench (`benches/`) run by the sign-off command.
 dummy and sym) is drawn by `layout/core.py`, passes DRC and LVS in `signoff/core.toml`, and every
 row of `signoff/itarix.toml` simulates its extracted netlist; the blocks not drawn yet (cml,
 dcloop, bias) are simulated as schematics. The Verilog-A model (`model/itarix.va`) is fitted to
-those transistors at each corner by the `model` bench.
+those transistors at each corner by the `model` bench, and the `sens` bench runs it on 2^15-1 PRBS.
+The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -67,8 +68,8 @@ row is given; doc/results.md has every corner.
 | -3 dB bandwidth, 3.5 Gb/s (bw) | >= 2.5 GHz | 2.74 GHz | ss_hot | met (4.04 at tt) |
 | transimpedance, 1.9 Gb/s (zt_1g9) | >= 80 dBohm | 85.0 dBohm | ff_hot | met |
 | -3 dB bandwidth, 1.9 Gb/s (bw_1g9) | >= 1.4 GHz | 1.54 GHz | ss_hot | met |
-| input-referred noise, 1 MHz to 5 GHz (noise) | <= 450 nA | 422.8 nA | ff_hot | met (371 at tt) |
-| noise, stretch (noise_stretch) | <= 350 nA | 422.8 nA | ff_hot | missed (stretch, gates nothing) |
+| input-referred noise, 1 MHz to 5 GHz (noise) | <= 450 nA | 443.0 nA | ff_hot | met (390.6 at tt) |
+| noise, stretch (noise_stretch) | <= 350 nA | 443.0 nA | ff_hot | missed (stretch, gates nothing) |
 | eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 120 mV | ff_hot | met (162 at tt) |
 | bit errors at the eye centre (function_tt, function) | 0 | 0 | all | met |
 | duty cycle at 1 mApp (duty) | 47 to 53 % | 39.3 % | ss_cold | missed at tt (44.8), ss_hot (41.8), ss_cold and ff_hot (46.8); 47.2 at ff_cold |
@@ -80,7 +81,8 @@ row is given; doc/results.md has every corner.
 | DC-loop phase margin (loop_stability) | >= 45 deg | 64.4 deg | ff_hot | met |
 | start-up settling from a 1 us ramp (startup) | <= 500 us | 135 us | ss_hot | met |
 | model against transistors, 10 MHz to the bandwidth (model_zt) | <= 1 dB | 0.22 dB | ff_cold | met (a fit residual: the fit includes this band) |
-| sensitivity, stretch (sensitivity) | <= 6 uApp | none | | not built (pending) |
+| sensitivity at BER 1e-12, PRBS15, from the model (sensitivity) | <= 6 uApp | 6.47 uApp | ff_hot | missed (stretch, gates nothing; 5.66 at tt) |
+| own: the model's eye on PRBS15 at 20 uApp (eye_prbs15) | >= 70 mV | 128.6 mV | ff_hot | met (170.6 at tt) |
 | own: VCE from the dark start, through the acquisition (vce_dark_start) | <= 1.5 V | 1.498 V | ff_hot | met |
 | own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.051 V | ss_cold | missed (pending) |
 | own: start-up settling after a 1 ms ramp (startup_ms) | <= 500 us | 3.5 us | ss_hot | met |
@@ -92,12 +94,17 @@ row is given; doc/results.md has every corner.
 The drawn core, from `signoff run signoff/core.toml` in the same tree: DRC 0 errors with the kit's
 KLayout deck (density and antenna rules not run), LVS match (101 devices), area 0.192 mm2, the
 core's own row core_zt 68.5 dBohm worst (ff_cold, at least 65), and the planted layout fault
-caught by LVS. doc/layout.md has the details. Of the two planted circuit faults in the cml, the
-tenfold degeneration is caught by zt; the tenfold smaller tail leaves the ac bench without an
-operating point at ss_hot and is listed as a miss in `signoff/pending`.
+caught by LVS. doc/layout.md has the details. Of the three planted circuit faults in the cml, the
+tenfold degeneration is caught by zt; the back-terminations drawn ten times too wide move the
+fitted model's termination and transimpedance (79.1 to 64.2 dBohm at tt) and are caught by the
+model's own eye row, eye_prbs15 (31.1 mV at tt); the tenfold smaller tail leaves the ac bench
+without an operating point at ss_hot and is listed as a miss in `signoff/pending`. The model
+follows any slip whose response it can describe, so model_zt does not catch such a fault
+(doc/failures.md, Planted fault of the model).
 
 The eye at typical (from `make`) and the transimpedance at typical in both ranges and at three
-input means (from `make plots`), both on the extracted core of the commit that carries them:
+input means (from `make plots`), both on the extracted core of the commit that carries them. The
+datasheet's plots (`make datasheet`) are in doc/datasheet.md.
 
 ![eye](doc/eye.png) ![transimpedance](doc/zt.png)
 
@@ -106,7 +113,7 @@ Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. `.ci/run` on a clean clone of comm
 
 ## Where the circuit departs from the plan
 
-Each departure from architecture.md that a simulation forced (doc/failures.md has the runs):
+Each departure from the architecture plan that a simulation forced (doc/failures.md has the runs):
 - tia: the follower's collector stays on a stiff rail, vcc_ef, lowered to 1.5 V, rather than a node
   held at out + |Vgs| (that node's 0.8 pF let the follower saturate for 1.2 ns on light-off edges,
   duty 43.5 % at tt) or a 2 Vbe replica with an AGC (its lowest emitter level follows the X floor,
@@ -147,6 +154,8 @@ Each departure from architecture.md that a simulation forced (doc/failures.md ha
 | `make layout` | build/core.gds, build/core_extracted.spice, build/core_lvs.sp, doc/core_layout.png | yes, before sign-off |
 | `make corners` | each block's short benches at eight crossed corners, doc/crossed_corners.md's table | no |
 | `make mismatch` | the offset's 30 seeds at ss_hot and ff_cold, doc/mismatch.md | no |
+| `make records` | the model's duty cycle and eye from 5 uApp to 1 mApp on PRBS15 and its BER bathtub at 20 uApp, doc/model_records.md | no |
+| `make datasheet` | the datasheet's plots (doc/ds_*.png) from the last sign-off run and doc/model_records.csv | no |
 
 `.ci/run` installs what it uses, prints `signoff/pending`, runs `make test` and fails when
 sign-off ends SIGNOFF FAIL.
@@ -162,7 +171,7 @@ sign-off ends SIGNOFF FAIL.
 - KLayout with the kit's PCells, DRC and LVS decks, and Magic for the wiring capacitance
   (`layout/`).
 - Python 3 with numpy, scipy, matplotlib and pytest (`itarix/`: raw reader, eye, duty cycle, offset,
-  loop margins, settling, worst-of-lanes, plots).
+  loop margins, settling, worst-of-lanes, plots, the model's fits, BER and sensitivity).
 - OpenVAF, which compiles the Verilog-A model (`make model`, build/itarix.osdi), loaded by every
   simulation of `signoff/itarix.toml`.
 
@@ -171,12 +180,15 @@ sign-off ends SIGNOFF FAIL.
 `signoff/pending` lists every row not met and every part not built yet, each with its reason; CI
 prints it. Now: duty (missed at four corners on the extracted core) and the project's own row
 x_room at ss_cold, each with three recorded attempts; the sym common-mode loop's margin at ss_cold
-(railed, so no figure); the cml tail fault, which the zt row cannot judge at ss_hot; the `sens`
-bench; the datasheet; and the planted fault that must move a figure of the model.
+(railed, so no figure); the cml tail fault, which the zt row cannot judge at ss_hot; and the two
+stretch rows, noise and sensitivity, which are missed and gate nothing. Every part of the
+specification is built.
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with its plots from `make datasheet`.
 - `doc/results.md`: every figure per corner, generated by `doc/results.py` from the CI run.
+- `doc/model_records.md`: the model's long records (`make records`), generated by `benches/records.py`.
 - `doc/design_review.rst`: the review table, findings R1 to R15 and cases C1 to C3, each with what covers it.
 - `doc/failures.md`: each design failure met, its cause and its fix, with every recorded attempt.
 - `doc/layout.md`: the drawn core, its matching, DRC, LVS and extraction.

@@ -481,3 +481,31 @@ is under 5 mV.
 - Agreement at ff_cold: the staged fits gave zt_err_db 0.62 dB, with the tia off by up to 0.8 dB
   between 6 and 8 GHz. Fix: cf across Rf and a joint refinement on Zt's magnitude over the row's
   band (0.22 dB). The figure is therefore a fit residual over the judged band, not a prediction.
+
+## Noise band ended at 4.47 GHz (fixed)
+The noise bench swept `dec 20 1e6 5e9`, and ngspice ends a dec sweep at the last
+grid point below its stop frequency, 4.47 GHz, so the band from 4.47 to 5 GHz was missing from
+every noise figure (422.8 nA at ff_hot). The model bench's noise record had the same sweep. Fix:
+the noise bench's grid is anchored at 5 GHz (it starts at 997.6 kHz), and the model bench sweeps
+to 10 GHz and integrates from exactly 1 MHz to exactly 5 GHz. The noise row reads 443.0 nA at
+ff_hot and 390.6 nA at tt (`signoff sim signoff/itarix.toml noise --corner tt,ff_hot`).
+
+## Planted fault of the model
+The specification asks for a circuit fault that moves a figure of the model. The model bench
+refits the model at every corner, so a slip that leaves a response the model can describe moves
+its parameters but not model_zt. Each candidate below was run through the model bench with
+`signoff sim signoff/itarix.toml model` on a patched copy.
+- Rf1 at half its length (99.5 um): layout/core.py stopped with two stub clashes, so the core could
+  not be drawn and nothing was simulated.
+- sym series RC at ten times its resistance (25.4 um bars), and its capacitor at a tenth of its side
+  (6.83 um): layout/core.py stopped again (a stub clash, and no free place for a plate stub).
+- sym level-lift bypass at a tenth of its side (7.3 um): drawn and simulated. The bandwidth fell to
+  1.18 GHz at tt, and the refit followed it with zt_err_db 0.42 dB at tt and 0.31 dB at ff_cold, so
+  model_zt cannot catch it.
+- cml back-terminations 100 um wide in place of 10 um: the transimpedance fell from 79.1 to
+  64.3 dBohm at tt and the refit followed (zt_err_db 0.12 dB). This slip is kept as the fault
+  (tests/faults/cml_termination_width.patch). It is caught by the project's own row eye_prbs15,
+  the model's eye on 2^15-1 PRBS at 20 uApp in the sens bench, which fell from 170.6 to 31.1 mV at
+  tt and from 128.6 to 22.6 mV at ff_hot.
+The layout script's stub placement does not follow every change of a resistor's length or a
+capacitor's side. That is a limit of layout/core.py, and it is left open.

@@ -1,0 +1,317 @@
+# Itarix datasheet
+
+Differential PIN-photodiode preamplifier, 3.5 and 1.9 Gb/s, IHP SG13G2, 2.5 V
+
+## 1. Design
+
+Itarix is a differential preamplifier for a PIN photodiode. It is hard IP for the receive lane of a
+short-haul optical-link chip in IHP SG13G2. It turns a 20 uApp photocurrent at 3.5 Gb/s into a
+differential eye of at least 119 mV across a 100 ohm load at every corner. A static pin, `rate`,
+selects a 1.9 Gb/s range with about 9 dB more transimpedance.
+
+The photocurrent enters a shunt-feedback transimpedance stage (tia). A matched dummy stage, with
+250 fF on its input in place of the photodiode, sets the reference level, and a symmetry stage
+(sym) turns the two stage outputs into a differential signal for the CML output buffer with its
+50 ohm back-terminations. A DC-control loop, a MOS gm-C integrator on a 40 pF cap_cmim, senses the
+buffer outputs. It pulls the mean photocurrent from the signal input and trims the dummy input in
+either direction in the dark, so the operating point holds from the dark up to a 1 mApp input. A
+bias block mirrors the 100 uA bias current to every tail and makes the cascode and follower rails.
+
+The block diagram shows the signal path and the DC-control loop.
+
+```
+  vdd (1 nH bond wire)                                          outp  outn -> 100 ohm differential
+                                                                  ^     ^
+  PD 250 fF      +--------+  vs                  +----------+ sp,sn +----------+
+  1 nH --> in -->|  tia   |--------------------->|   sym    |------>|   cml    |
+             ^   | CE Q1, |                      | pmos lift|       | 50 ohm   |
+             |   | cascode|   vd  +----------+   | npn pair |       | back-term|
+             |   | EF, Rf,|   +-->| RC low   |-->| CM load, |       +----------+
+             |   | clamp  |   |   | pass     |   | shunt sw |             | outp, outn
+             |   +--------+   |   +----------+   +----------+             v
+             |   +--------+   |                                    +------------+
+             |   | dummy  |---+                                    |   dcloop   |
+             |   | tia +  |<------ idum: trim, +-It .. -It ---------| sense RC,  |
+             |   | 250 fF |        (in_d)                          | MOS gm-C   |
+             |   +--------+                                        | on 40 pF,  |
+             +---------------- isig: signal sink, 0 .. 600 uA -----| start-up   |
+                                                                   | boost      |
+                                                                   +------------+
+  ibias (100 uA), rate --> [ bias: mirrors, vcas, vcc_ef regulator, rate_b, decoupling ] --> all
+```
+
+The core (tia, dummy with its low pass, and sym) is drawn as one common-centroid block. The cml,
+dcloop and bias blocks are not drawn yet and are simulated as schematics.
+
+## 2. Pins
+
+The pins of the top cell `itarix` are listed below. The levels are dark operating points with
+100 uA into ibias, typical first and then the range over the five corners, read by
+doc/datasheet.py from the model bench's transistor operating points in the run of section 4
+(extracted core). In the output row, vdd is the voltage at the vdd pin, after the bond wire.
+
+| pin   | direction      | level in the dark                            | function                                                                             |
+|-------|----------------|----------------------------------------------|--------------------------------------------------------------------------------------|
+| in    | input, current | 0.802 V (0.744 to 0.864 V)                   | photodiode anode, into which the photocurrent flows. The signal sink takes its mean. |
+| outp  | output         | vdd - 0.249 V (vdd - 0.228 to vdd - 0.268 V) | differential output, 50 ohm back-terminated to vdd. outp - outn rises with light.    |
+| outn  | output         | as outp                                      | complementary output                                                                 |
+| ibias | input, current | 1.051 V (0.991 to 1.111 V)                   | 100 uA bias current into a diode-connected hv nmos, mirrored to every tail           |
+| rate  | input, static  | vdd or gnd                                   | vdd selects the 3.5 Gb/s range, gnd the 1.9 Gb/s range                               |
+| vdd   | supply         | 2.375 to 2.625 V                             | 29.9 mA (28.8 to 30.9 mA) in the dark                                                |
+| gnd   | ground         | 0 V                                          | ground and substrate                                                                 |
+
+At a 2.5 V supply the vdd pin sits at 2.477 V and the outputs at 2.228 V.
+
+## 3. Operating conditions
+
+Every figure of this datasheet was simulated under the conditions below, which are those of the
+testbenches.
+
+| parameter    | condition                                                                                 |
+|--------------|-------------------------------------------------------------------------------------------|
+| supply       | 2.375 to 2.625 V (2.5 V typical), from a source behind a 1 nH bond wire of 0.785 ohm      |
+| temperature  | -40 to 85 C (27 C typical)                                                                |
+| bias         | 100 uA into ibias from a high-impedance source (1 Mohm in parallel in the testbenches)    |
+| rate         | static, at vdd or at gnd, driven through 100 ohm                                          |
+| photodiode   | 250 fF behind a 1 nH bond wire of Q 20 at 2.5 GHz (0.785 ohm), 40 fF pad on in            |
+| load         | 100 ohm differential between outp and outn, 40 fF pad on each                             |
+| input signal | photocurrent with 60 ps 10 to 90 % edges, from the DC loop's operating point for its mean |
+
+The five corners combine process, supply and temperature as follows.
+
+| corner  | devices, resistors, capacitors | supply  | temperature |
+|---------|--------------------------------|---------|-------------|
+| tt      | typical                        | 2.5 V   | 27 C        |
+| ss_hot  | slow, worst case               | 2.375 V | 85 C        |
+| ss_cold | slow, worst case               | 2.375 V | -40 C       |
+| ff_cold | fast, best case                | 2.625 V | -40 C       |
+| ff_hot  | fast, best case                | 2.625 V | 85 C        |
+
+## 4. Electrical characteristics
+
+The figures come from `signoff run signoff/itarix.toml` on 2026-12-20, the run that `.ci/run`
+makes, on the tree of the commit that carries this datasheet. Typ is tt, and min and max are taken
+over the five corners, with the corner in parentheses. In the source column, extracted means the
+drawn core (tia, dummy and sym) as extracted from its layout with the cml, dcloop and bias blocks as
+schematics (signoff's tables call this netlist schematic), and model means the Verilog-A model. The
+last column gives the row of doc/results.md, which has every corner.
+
+### 4.1 3.5 Gb/s range
+
+The 3.5 Gb/s range (rate at vdd) is the main one. Its figures are listed below.
+
+| parameter                        | condition                               | min            | typ   | max             | limit                       | source           | row                   |
+|----------------------------------|-----------------------------------------|----------------|-------|-----------------|-----------------------------|------------------|-----------------------|
+| transimpedance (dBohm)           | dark, at 100 MHz                        | 76.5 (ff_hot)  | 79.1  | 81.4 (ss_cold)  | at least 74                 | extracted        | zt                    |
+| -3 dB bandwidth (GHz)            | dark                                    | 2.74 (ss_hot)  | 4.04  | 6.81 (ff_cold)  | at least 2.5                | extracted        | bw                    |
+| input-referred noise (nA rms)    | dark, 1 MHz to 5 GHz                    | 341.3 (ss_hot) | 390.6 | 443.0 (ff_hot)  | at most 450 (stretch 350)   | extracted        | noise, noise_stretch  |
+| vertical eye opening (mV)        | PRBS7 at 20 uApp                        | 119.7 (ff_hot) | 162.2 | 209.2 (ss_cold) | at least 70                 | extracted        | eye                   |
+| bit errors at the eye centre     | PRBS7 at 20 uApp, 254 bits              | 0              | 0     | 0               | 0                           | extracted        | function_tt, function |
+| duty cycle (%)                   | PRBS7 at 1 mApp                         | 39.3 (ss_cold) | 44.8  | 47.2 (ff_cold)  | 47 to 53, missed            | extracted        | duty                  |
+| vertical eye opening (mV)        | PRBS7 at 1 mApp                         | 462.9 (ff_hot) | 492.3 | 512.1 (ss_cold) | none                        | extracted        | duty bench, eye_1m_mv |
+| vertical eye opening (mV)        | PRBS15 at 20 uApp, 32767 bits           | 128.6 (ff_hot) | 170.6 | 215.9 (ss_cold) | at least 70 (own row)       | model            | eye_prbs15            |
+| sensitivity for BER 1e-12 (uApp) | PRBS15, Q of 7.03                       | 4.82 (ss_hot)  | 5.66  | 6.47 (ff_hot)   | at most 6 (stretch), missed | model            | sensitivity           |
+| model against transistors (dB)   | transimpedance, 10 MHz to the bandwidth | 0.05 (tt)      | 0.05  | 0.22 (ff_cold)  | at most 1                   | model, extracted | model_zt              |
+
+The noise figure is the .noise output noise integrated from 1 MHz to 5 GHz over the transimpedance
+at 100 MHz. Eye, bit errors and duty cycle on transistors are judged on 254 bits after 20 settling
+bits. The PRBS15 eye and the sensitivity come from the sens bench, which fits the Verilog-A model to
+the transistors at each corner and runs it on 32767 bits. The sensitivity is 2 x 7.03 times the
+model's input-referred noise over k, the ratio of its eye at 6 uApp to the ideal opening (0.98 to
+0.99 at every corner), so the noise sets it. The model's agreement is a fit residual, since the
+model's parameters are fitted over the same band.
+
+### 4.2 1.9 Gb/s range
+
+In the 1.9 Gb/s range (rate at gnd) the run judges transimpedance and bandwidth. Noise, eye and duty
+cycle were not simulated in this range.
+
+| parameter              | condition        | min           | typ  | max            | limit        | source    | row    |
+|------------------------|------------------|---------------|------|----------------|--------------|-----------|--------|
+| transimpedance (dBohm) | dark, at 100 MHz | 85.0 (ff_hot) | 87.8 | 90.0 (ss_cold) | at least 80  | extracted | zt_1g9 |
+| -3 dB bandwidth (GHz)  | dark             | 1.54 (ss_hot) | 2.30 | 3.63 (ff_cold) | at least 1.4 | extracted | bw_1g9 |
+
+### 4.3 Both ranges
+
+The figures below cover both ranges and, for the DC loop, input means of 0, 10 and 500 uA. Each is
+the worse of the cases it covers.
+
+| parameter                                     | condition                                                | min             | typ   | max            | limit                | source    | row                      |
+|-----------------------------------------------|----------------------------------------------------------|-----------------|-------|----------------|----------------------|-----------|--------------------------|
+| supply power (mW)                             | dark transient                                           |                 | 74.8  |                | at most 80, at tt    | extracted | power                    |
+| supply current (mA)                           | dark operating point                                     | 28.8 (ss_cold)  | 29.9  | 30.9 (ff_hot)  | none                 | extracted | read by doc/datasheet.py |
+| DC loop low-frequency corner, highest (kHz)   | every mean, both ranges                                  | 34.9 (ss_hot)   | 53.2  | 88.5 (ff_cold) | at most 200          | extracted | dc_loop_corner           |
+| DC loop low-frequency corner, dark (kHz)      | lower of the two ranges                                  | 5.15 (ss_hot)   | 7.87  | 14.2 (ff_cold) | none                 | extracted | ac bench, f_low_dark_khz |
+| largest npn13G2 collector-emitter voltage (V) | dark, and 1 mApp records from the dark and from the mean | 1.409 (ss_cold) | 1.436 | 1.498 (ff_hot) | at most 1.5          | extracted | vce, vce_dark_start      |
+| room from vdd to the tia collector node (V)   | 1 mApp records                                           | 0.051 (ss_cold) | 0.172 | 0.400 (ff_hot) | at least 0.1, missed | extracted | x_room                   |
+
+At every corner the highest low-frequency corner occurs at a 500 uA mean in the 1.9 Gb/s range. The
+room row is the project's own, and it is missed at ss_cold only.
+
+## 5. Offset and mismatch
+
+The dark output offset with the DC loop closed and no trim was simulated over 30 fixed mismatch
+seeds at tt, in the run and on the netlist of section 4. The figures below were read by
+doc/datasheet.py from each sample's log, and their bounds equal those of the run's offset row.
+
+| figure                    | value                |
+|---------------------------|----------------------|
+| mean                      | +0.021 mV            |
+| 3 sigma (sample)          | 0.779 mV             |
+| mean - 3 sigma            | -0.759 mV            |
+| mean + 3 sigma            | +0.800 mV            |
+| least and greatest sample | -0.425 and +0.675 mV |
+| limit, both bounds        | -1.5 to +1.5 mV      |
+
+doc/mismatch.md gives the same bench over the same 30 seeds at ss_hot and ff_cold (`make mismatch`).
+That is an older run on the schematic (commit 172fade), which gave -0.711 to +0.680 mV at ss_hot and
+-0.677 to +0.703 mV at ff_cold. doc/mismatch.md holds no run of these corners on the extracted core.
+
+## 6. Stability and start-up
+
+Each feedback loop's phase margin is read by loop-gain injection as the smallest over every unity
+crossing, in both ranges, in the run of section 4. The margins are listed below.
+
+| loop                       | cases                                       | min            | typ  | max            | limit       | row                 |
+|----------------------------|---------------------------------------------|----------------|------|----------------|-------------|---------------------|
+| signal and dummy tia (deg) | dark and 500 uA mean                        | 57.6 (ff_hot)  | 60.1 | 68.4 (ss_hot)  | at least 45 | tia_stability       |
+| signal and dummy tia (deg) | 250 uA mean                                 | 58.3 (ff_hot)  | 60.9 | 68.5 (ss_hot)  | at least 45 | tia_stability_mid   |
+| DC-control loop (deg)      | 0, 10 and 500 uA mean                       | 64.4 (ff_hot)  | 66.1 | 69.4 (ss_cold) | at least 45 | loop_stability      |
+| vcc_ef regulator (deg)     | in the chip, and alone at no load and 12 mA | 53.2 (ff_cold) | 55.1 | 57.0 (ss_hot)  | at least 45 | reg_stability       |
+| bandgap amplifier (deg)    | as the regulator                            | 88.2 (ff_cold) | 88.4 | 88.6 (ss_hot)  | at least 45 | bg_stability        |
+| sym common-mode loop (deg) | dark and 500 uA mean                        | 63.5 (ff_cold) | 70.7 | 88.2 (ss_hot)  | at least 45 | symcm_stability     |
+| sym common-mode loop (deg) | 250 uA mean                                 | 64.0 (ff_cold) | 70.8 | 88.3 (ss_hot)  | at least 45 | symcm_stability_mid |
+
+The sym common-mode loop rails at ss_cold in every case, because its collectors cannot reach their
+level below vdd there, so it has no unity crossing to judge and the run gives both of its rows no
+figure. At ss_hot it also rails in the dark in both ranges (loop gain at most -39.8 dB), and its
+figure there comes from the 500 uA cases. Its figures above were read from the stab bench's logs.
+
+Start-up is timed in the dark from a supply ramp until outp - outn stays within 1 mV of its dark
+operating point. The slower of the two ranges is given below.
+
+| supply ramp                           | min                              | typ   | max            | limit       | row        |
+|---------------------------------------|----------------------------------|-------|----------------|-------------|------------|
+| 0 to vdd in 1 us, from its start (us) | 77.0 (ff_cold)                   | 105.0 | 134.7 (ss_hot) | at most 500 | startup    |
+| 0 to vdd in 1 ms, from its end (us)   | 0 (tt, ss_cold, ff_cold, ff_hot) | 0     | 3.5 (ss_hot)   | at most 500 | startup_ms |
+
+## 7. Area
+
+Only the core is drawn so far, as doc/layout.md describes. Its size is given below.
+
+| block                                                   | size                | area      |
+|---------------------------------------------------------|---------------------|-----------|
+| core: tia, dummy with its low pass, sym, substrate ring | 597.7 um x 319.9 um | 0.192 mm2 |
+| cml, dcloop, bias                                       | not drawn yet       | not known |
+
+The area of the whole IP is not known until the cml, dcloop and bias are drawn. The core passes the
+kit's KLayout DRC deck (density and antenna rules not run) and LVS.
+
+![core layout](core_layout.png)
+
+## 8. Rows not met
+
+The figures below are not met in this run. Each stands in signoff/pending with its reason, and
+doc/failures.md holds the recorded attempts.
+
+| figure                                  | result                                                                   | limit           | state                                     |
+|-----------------------------------------|--------------------------------------------------------------------------|-----------------|-------------------------------------------|
+| duty cycle at 1 mApp                    | 44.8 % (tt), 41.8 % (ss_hot), 39.3 % (ss_cold), 46.8 % (ff_hot)          | 47 to 53 %      | missed at four corners, 47.2 % at ff_cold |
+| room from vdd to the tia collector node | 0.051 V (ss_cold)                                                        | at least 0.1 V  | missed at ss_cold, project's own row      |
+| sym common-mode loop margin             | no figure at ss_cold                                                     | at least 45 deg | loop railed                               |
+| input-referred noise, stretch           | 390.6 nA (tt), 356.0 nA (ss_cold), 424.5 nA (ff_cold), 443.0 nA (ff_hot) | at most 350 nA  | missed at four corners, gates nothing     |
+| sensitivity, stretch (model)            | 6.24 uApp (ff_cold), 6.47 uApp (ff_hot)                                  | at most 6 uApp  | missed at two corners, gates nothing      |
+
+The dark-side clamp sets both the duty cycle and the noise. Four clamp units gave 47.6 % duty at
+ss_hot but 460 nA of noise at ff_hot on the schematic, so the design keeps two. The room to vdd is
+lost in a run of six '0' bits of the 1.9 Gb/s acquisition record at ss_cold. There the two-unit
+dark-side clamp cannot carry the signal sink's mean current within about 0.43 V, so the input
+transistor turns off and the collector node rises to vdd.
+
+## 9. Integration
+
+The points below follow from the testbenches. Conditions outside them were not simulated.
+
+- Bias. Drive 100 uA into ibias from a high-impedance current source that stays in compliance above
+  1.11 V, the highest pin voltage over the corners. Every tail current is mirrored from it, and
+  only 100 uA was simulated.
+- Range. Tie rate to vdd for the 3.5 Gb/s range or to gnd for the 1.9 Gb/s range, or drive it from
+  a static CMOS level on the same supply. It drives only MOS gates. A change of range while data is
+  received was not simulated.
+- Supply. The IP contains 7.3 pF of decoupling between vdd and gnd. The testbenches feed it through
+  a 1 nH bond wire of 0.785 ohm from a stiff source, which drops 23 mV at the typical 29.9 mA. A
+  shared or more inductive supply needs its own simulation.
+- Input. Connect the photodiode's anode to in through a bond wire of at most 1 nH, and hold its
+  cathode at a low-impedance AC ground. In the dark, in sits at 0.74 to 0.86 V, so the cathode
+  voltage less this level is the photodiode's reverse bias. Only a 250 fF photodiode was simulated.
+  The DC loop's signal sink takes the mean photocurrent from in, up to 600 uA.
+- Output. Place the 100 ohm termination differentially between outp and outn, with no DC path to
+  another voltage. The outputs sit 0.23 to 0.27 V below the vdd pin in the dark, because each 50 ohm
+  back-termination carries half of the buffer's 10 mA tail. The next stage must accept this common
+  mode. The DC loop senses outp and outn at the pins.
+
+## 10. Behavioural model
+
+model/itarix.va is a Verilog-A model of Itarix with the same pins, for simulating the receive lane
+around it. It is compiled by OpenVAF (`make model`, build/itarix.osdi) and is loaded in ngspice as
+an OSDI device. It contains the input node, the tia's open-loop gain with its shelf and pole inside
+Rf and its capacitance, the clamp as two diode laws across Rf, the symmetry stage with one pole, the
+CML buffer's tanh limit into its 50 ohm back-terminations, the DC loop as a gm-C integrator that
+pulls the mean from the input, white and 1/f input noise current with a white amplifier noise
+voltage, and the dark offset. The rate pin selects the parameters of each range. The defaults are
+the fit at tt. The model bench fits every parameter afresh at each corner from transistor runs of
+the extracted core.
+
+The model's figures in the run of section 4 are listed below, with the transistors' figure where
+one is compared.
+
+| figure                                             | min            | typ   | max             | source                   |
+|----------------------------------------------------|----------------|-------|-----------------|--------------------------|
+| transimpedance error, 10 MHz to the bandwidth (dB) | 0.05 (tt)      | 0.05  | 0.22 (ff_cold)  | model against extracted  |
+| input-referred noise, 1 MHz to 5 GHz (nA rms)      |                | 396.4 |                 | model (391.0 extracted)  |
+| eye at 20 uApp, PRBS15 (mV)                        | 128.6 (ff_hot) | 170.6 | 215.9 (ss_cold) | model                    |
+| sensitivity for BER 1e-12 (uApp)                   | 4.82 (ss_hot)  | 5.66  | 6.47 (ff_hot)   | model                    |
+
+The model leaves out the symmetry stage's slow gain step, the DC loop's dependence on the input
+mean, the tia's large-signal effects beyond the clamp (so its duty cycle at 1 mApp is 48.9 % at
+tt, against 44.8 % on transistors), the noise of the 1.9 Gb/s range, supply rejection and mismatch.
+Its long records (`make records`) are in doc/model_records.md, whose BER bathtub at 20 uApp is
+0.875 UI wide at BER 1e-12 on paper, with the model's 3.56 mV rms output noise.
+
+## 11. Plots
+
+The plots below are drawn by `make datasheet` (doc/datasheet.py) from the raw files of the run of
+section 4, except the duty cycle against input level, which is read from the model's records in
+doc/model_records.csv.
+
+The transimpedance in the dark against frequency, in both ranges, at tt, at ff_hot (least
+transimpedance) and at ss_hot (least bandwidth), is shown below. The dashed line is the limit.
+
+![transimpedance](ds_zt.png)
+
+The eye at 20 uApp at tt and at ff_hot, the corner with the smallest opening, is shown below.
+
+![eye](ds_eye.png)
+
+The input-referred noise current density of the 3.5 Gb/s range at tt and ff_hot, from the model
+bench's transistor .noise run (100 kHz to 10 GHz), is shown below. At tt it is 5.5 pA/sqrt(Hz)
+at 100 MHz and least, 4.2 pA/sqrt(Hz), near 560 MHz, and it rises below 100 MHz and above 1 GHz.
+
+![noise density](ds_noise.png)
+
+The duty cycle and the vertical eye against input level, from the Verilog-A model fitted at tt on
+PRBS15 at 3.5 Gb/s (`make records`), are shown below with the transistors' duty row at 1 mApp. The
+model carries no large-signal effect of the tia beyond its clamp, so its duty cycle (48.9 % at
+1 mApp) is not the chip's, which the transistors give (39.3 to 47.2 %).
+
+![duty cycle against input level](ds_duty.png)
+
+The dark offset of the 30 mismatch samples at tt is shown below, with mean +- 3 sigma and the limits.
+
+![offset histogram](ds_offset.png)
+
+The start-up at tt from a 1 us supply ramp is shown below. outp and outn are drawn for the 3.5 Gb/s
+range, and outp - outn for both ranges with the 1 mV band and each range's settling time. The
+startup testbench records only the outputs, so no bias node is drawn.
+
+![start-up](ds_startup.png)
