@@ -57,10 +57,12 @@ The datasheet is doc/datasheet.md.
 Every bench simulates the drawn core (tia, dummy and sym) as extracted from its layout by
 `layout/extract.py`, with the blocks not drawn yet (cml, dcloop, bias) as schematics; signoff's
 tables call such a netlist "schematic" because part of it is one. model_zt compares the Verilog-A
-model with those transistors. The figures come from `signoff run signoff/itarix.toml` on
-2026-12-20 on the tree of the commit that carries this table (ngspice 45, the five corners of the
-locked limits, 30 mismatch seeds at tt), the run that `.ci/run` makes. The worst corner of each
-row is given; doc/results.md has every corner.
+model with those transistors, and sensitivity and eye_prbs15 are figures of that model fitted at
+each corner. The figures come from `signoff run signoff/itarix.toml` on 2026-12-20 on the tree of
+the commit that carries this table (ngspice 45, the five corners of the locked limits, 30 mismatch
+seeds at tt), the run that `.ci/run` makes. The worst corner of each row is given; doc/results.md
+has every corner, and the datasheet (doc/datasheet.md) gives each figure as min, typ and max with
+its source.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
@@ -96,8 +98,8 @@ KLayout deck (density and antenna rules not run), LVS match (101 devices), area 
 core's own row core_zt 68.5 dBohm worst (ff_cold, at least 65), and the planted layout fault
 caught by LVS. doc/layout.md has the details. Of the three planted circuit faults in the cml, the
 tenfold degeneration is caught by zt; the back-terminations drawn ten times too wide move the
-fitted model's termination and transimpedance (79.1 to 64.2 dBohm at tt) and are caught by the
-model's own eye row, eye_prbs15 (31.1 mV at tt); the tenfold smaller tail leaves the ac bench
+fitted model's transimpedance (79.1 to 64.2 dBohm at tt) and its PRBS15 eye (170.6 to 31.1 mV at
+tt), which the project's own row eye_prbs15 catches at every corner; the tenfold smaller tail leaves the ac bench
 without an operating point at ss_hot and is listed as a miss in `signoff/pending`. The model
 follows any slip whose response it can describe, so model_zt does not catch such a fault
 (doc/failures.md, Planted fault of the model).
@@ -108,8 +110,8 @@ datasheet's plots (`make datasheet`) are in doc/datasheet.md.
 
 ![eye](doc/eye.png) ![transimpedance](doc/zt.png)
 
-Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. `.ci/run` on a clean clone of commit 5e6b064 took
-725 s on 8 cores and gave the figures above exactly.
+Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. `.ci/run` on a clean clone of commit 5734476 took
+1019 s on 8 cores and gave the figures above exactly.
 
 ## Where the circuit departs from the plan
 
