@@ -219,7 +219,7 @@ def _solve(residual, start, what, limit):
     start = np.log(np.asarray(start, float))
     try:
         with np.errstate(over="ignore", invalid="ignore"):
-            solution = least_squares(residual, start, method="trf", x_scale=1.0, max_nfev=4000)
+            solution = least_squares(residual, start, method="lm", x_scale=1.0, max_nfev=4000)
     except ValueError as error:
         raise FitError(f"{what}: {error}") from None
     if not solution.success or not np.all(np.isfinite(solution.fun)):
