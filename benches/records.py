@@ -86,10 +86,9 @@ FAILURES = (SystemExit, raw.RawError, eye.EyeError, duty.DutyError, ber.BerError
 
 
 def run_level(folder, name, header, fitter, params, level):
-    """(eye, duty or None, reason) of one level; the record is deleted once measured."""
+    """(eye, duty or None, reason) of one level; model_record deletes the record once read."""
     try:
         t, v, bits = sens.model_record(folder, name, header, fitter, params, level)
-        (folder / f"{name}.raw").unlink()
         found = sens.model_eye(t, v, bits)
     except FAILURES as error:
         return None, None, str(error)

@@ -64,7 +64,8 @@ def transient_deck(header, fitter, params, source_file, stop, raw_name):
 
 
 def model_record(folder, name, header, fitter, params, level):
-    """Runs the model on the pattern at `level` A peak-to-peak in `folder`: (t, v_diff, bits)."""
+    """Runs the model on the pattern at `level` A peak-to-peak in `folder`: (t, v_diff, bits). The raw
+    file is deleted once read."""
     bits = pattern()
     folder = Path(folder)
     (folder / f"{name}.txt").write_text(stimulus(bits, level))
@@ -72,6 +73,7 @@ def model_record(folder, name, header, fitter, params, level):
     (folder / f"{name}.sp").write_text(transient_deck(header, fitter, params, f"{name}.txt", stop, f"{name}.raw"))
     spicelog.run(folder, f"{name}.sp", "sens")
     p = raw.last(folder / f"{name}.raw", "Transient")
+    (folder / f"{name}.raw").unlink()     # about 45 MB a record
     return p["time"], p["v(outp)"] - p["v(outn)"], bits
 
 
