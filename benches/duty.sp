@@ -1,5 +1,6 @@
 Itarix duty: duty cycle at 1 mApp, 2^7-1 PRBS at 3.5 Gb/s, from the DC loop's operating point
-* As eye.sp with 1 mApp; benches/post.py duty prints duty_pct (and the eye of this record). The deck
+* As eye.sp with 1 mApp; benches/post.py duty prints duty_pct (and the eye of this record), and the
+* tia's out - in on '0' and '1' bits with D2's current. The deck
 * prints the signal sink's current and the integrator's output at the mean's operating point (R2).
 .include ../spice/core.sp
 .include ../spice/dummy.sp
@@ -15,8 +16,10 @@ let vint_v = v(xdut.xloop.vint)
 echo "sink_ua = $&sink_ua"
 echo "vint_v = $&vint_v"
 set filetype=binary
-save v(outp) v(outn)
+* out - in and D2's inner node (R16), under both the schematic's and the extracted core's names;
+* ngspice saves the one that the netlist holds, and post.py takes D2's current from it
+save v(outp) v(outn) v(in) v(xdut.xcore.vs) v(xdut.xcore.xtia.xd2.1) v(xdut.xcore.xtia_xd2.1)
 tran 5p 81.2n
-write duty.raw v(outp) v(outn)
+write duty.raw
 .endc
 .end

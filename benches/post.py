@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from itarix import duty, eye, lanes, netlist, offset, prbs, raw, spicelog  # noqa: E402
+from itarix import clamp, duty, eye, lanes, netlist, offset, prbs, raw, spicelog  # noqa: E402
 
 MIDBAND = 100e6
 
@@ -100,6 +100,35 @@ def duty_figures(folder):
     e = eye.measure(t, v, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED)
     show("eye_1m_mv", e.opening * 1e3)
     show("duty_pct", duty.measure(t, v, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, e.delay))
+    p = raw.last(folder / "duty.raw", "Transient")
+    tia = p["v(xdut.xcore.vs)"] - p["v(in)"]
+    d2 = d2_current(folder, p)
+    # out - in falls with light, so the tia's own eye is taken on its negative
+    centre = eye.measure(t, -tia, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED).delay
+    zeros, ones = eye.levels(t, tia, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, centre)
+    d2_zeros, _ = eye.levels(t, d2, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, centre)
+    show("tia_zero_max_v", zeros.max())
+    show("tia_one_min_v", ones.min())
+    show("d2_op_ua", d2[0] * 1e6)
+    show("d2_zero_max_ua", d2_zeros.max() * 1e6)
+
+
+def d2_current(folder, p):
+    """The signal tia's dark-side clamp D2 (anode on the tia output, cathode on `in`): its current
+    over a record, from the drop across its series resistance (itarix.clamp), at the run's
+    temperature."""
+    text = _deck(folder)
+    top = next(line for line in text.splitlines() if line.lower().startswith("xdut "))
+    found = [(path, params) for path, nodes, params in netlist.instances(text, top, "schottky_nbl1")
+             if nodes[:2] == ["xdut.xcore.vs", "in"]]
+    if len(found) != 1:
+        raise SystemExit(f"expected one clamp from the tia output to `in`, found {len(found)}")
+    path, params = found[0]
+    temps = re.findall(r"^\.temp\s+(\S+)", text, re.M | re.I)
+    if len(temps) != 1:
+        raise SystemExit(f"the deck sets the temperature {len(temps)} times, not once")
+    units = float(params.get("m", "1")) * float(params.get("nx", "1"))
+    return clamp.current(p["v(xdut.xcore.vs)"], p[f"v({path}.1)"], units, float(temps[0]))
 
 
 def _deck(folder):
@@ -155,6 +184,15 @@ def headroom(folder):
         show(f"x_room_{name}_v", room)
         if "_dark_" in name:
             acquired(name, t, p["v(outp)"] - p["v(outn)"])
+        else:
+            # the tia's swing and D2's current from the mean's operating point (R16)
+            tia = p["v(xdut.xcore.vs)"] - p["v(in)"]
+            d2 = d2_current(folder, p)
+            tag = name[-3:]
+            show(f"tia_max_{tag}_v", float(np.max(tia)))
+            show(f"tia_min_{tag}_v", float(np.min(tia)))
+            show(f"d2_op_{tag}_ua", float(d2[0]) * 1e6)
+            show(f"d2_max_{tag}_ua", float(np.max(d2)) * 1e6)
     lane, value = lanes.worst(worst, larger_is_better=False)
     print(f"* worst device: {where[lane][0]} in {lane}")
     show("vce_max_v", value)
@@ -262,6 +300,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (raw.RawError, eye.EyeError, duty.DutyError, offset.OffsetError, netlist.NetlistError, ValueError,
+    except (raw.RawError, eye.EyeError, duty.DutyError, offset.OffsetError, netlist.NetlistError, clamp.ClampError,
+            ValueError,
             KeyError) as error:
         raise SystemExit(f"post: {error}")

@@ -52,3 +52,16 @@ def measure(t, v, bits, ui, start, skip, count, max_latency=3):
     opening, delay, s = best
     errors = int(np.count_nonzero((s > 0) != sent))
     return Eye(float(opening), float(delay), errors, count)
+
+
+def levels(t, v, bits, ui, start, skip, count, delay):
+    """(samples of the sent '0' bits, samples of the sent '1' bits) of bits[skip:skip+count], each
+    taken `delay` after the bit enters at start + k*ui."""
+    t, v, bits = np.asarray(t, float), np.asarray(v, float), np.asarray(bits)
+    if skip + count > len(bits):
+        raise EyeError(f"{skip + count} bits asked of a {len(bits)}-bit pattern")
+    sent = bits[skip:skip + count].astype(bool)
+    if sent.all() or not sent.any():
+        raise EyeError("the analysed bits hold only one level")
+    s = sample(t, v, start + np.arange(skip, skip + count) * ui + delay)
+    return s[~sent], s[sent]

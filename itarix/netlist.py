@@ -104,19 +104,21 @@ def _instance(card):
     return words[0], nodes[:-1], nodes[-1]
 
 
-def npn_instances(text, top_card, leaf="npn13g2"):
-    """[(flat name, collector node, base node, emitter node)] below one top-level X card."""
+def instances(text, top_card, leaf):
+    """[(flat name, [flat nodes], {parameter: text})] of every `leaf` device below one top-level X card.
+    An instance's m multiplies down the hierarchy into the leaf's m."""
     table = subckts(text)
     out = []
 
-    def walk(card, prefix, netmap):
+    def walk(card, prefix, netmap, copies):
         name, nodes, sub = _instance(card)
         flat = [n if n == "0" else netmap.get(n, prefix + n) for n in nodes]
         path = f"{prefix}{name}"
+        params = dict(w.split("=", 1) for w in re.sub(r"\s*=\s*", "=", card).split() if "=" in w)
+        copies *= float(params.get("m", "1"))
         if sub == leaf:
-            if len(flat) < 3:
-                raise NetlistError(f"{path} has too few nodes")
-            out.append((path, flat[0], flat[1], flat[2]))
+            params["m"] = f"{copies:g}"
+            out.append((path, flat, params))
             return
         if sub not in table:
             return  # a kit device other than the leaf
@@ -126,9 +128,19 @@ def npn_instances(text, top_card, leaf="npn13g2"):
         inner = dict(zip(ports, flat))
         for c in body:
             if c[0] == "x":
-                walk(c, path + ".", inner)
+                walk(c, path + ".", inner, copies)
 
-    walk(top_card.lower(), "", {})
+    walk(top_card.lower(), "", {}, 1.0)
     if not out:
-        raise NetlistError("no npn13G2 found below the top instance")
+        raise NetlistError(f"no {leaf} found below the top instance")
+    return out
+
+
+def npn_instances(text, top_card, leaf="npn13g2"):
+    """[(flat name, collector node, base node, emitter node)] below one top-level X card."""
+    out = []
+    for path, nodes, _ in instances(text, top_card, leaf):
+        if len(nodes) < 3:
+            raise NetlistError(f"{path} has too few nodes")
+        out.append((path, nodes[0], nodes[1], nodes[2]))
     return out

@@ -46,3 +46,27 @@ def test_record_too_short_fails():
     bits, t, v = _record(0.1, 0.0, delay=0.5 * UI)
     with pytest.raises(eye.EyeError):
         eye.measure(t[: len(t) // 2], v[: len(t) // 2], bits, UI, 1e-9, skip=20, count=127)
+
+
+def test_levels_at_the_eye_centre():
+    bits, t, v = _record(0.1, 0.02, delay=1.3 * UI)
+    e = eye.measure(t, v, bits, UI, 1e-9, skip=20, count=127)
+    zeros, ones = eye.levels(t, v, bits, UI, 1e-9, 20, 127, e.delay)
+    assert len(zeros) + len(ones) == 127
+    assert len(ones) == int(np.count_nonzero(bits[20:147]))
+    assert zeros.max() == pytest.approx(-0.08, abs=1e-9)
+    assert zeros.min() == pytest.approx(-0.1, abs=1e-9)
+    assert ones.min() == pytest.approx(0.08, abs=1e-9)
+    assert ones.max() == pytest.approx(0.1, abs=1e-9)
+
+
+def test_levels_of_a_swapped_record_change_sides():
+    bits, t, v = _record(0.1, 0.0, delay=0.5 * UI, polarity=-1)
+    zeros, ones = eye.levels(t, v, bits, UI, 1e-9, 20, 127, 1.0 * UI)
+    assert zeros.min() > 0.09 and ones.max() < -0.09
+
+
+def test_levels_of_a_short_record_fail():
+    bits, t, v = _record(0.1, 0.0, delay=0.5 * UI)
+    with pytest.raises(eye.EyeError):
+        eye.levels(t[: len(t) // 2], v[: len(t) // 2], bits, UI, 1e-9, 20, 127, 0.5 * UI)

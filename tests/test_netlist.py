@@ -84,3 +84,21 @@ def test_only_instance_finds_the_one_and_refuses_none_or_two():
     twice = netlist.cards(text.replace("Xb a b other", "Xb a b leaf"))
     with pytest.raises(netlist.NetlistError, match="found 2"):
         netlist.only_instance(twice, "top", "leaf")
+
+
+def test_instances_carry_m_down_the_hierarchy():
+    text = """
+.subckt clamp a c gnd
+XD a c gnd schottky_nbl1 Nx=1 m=2
+.ends
+.subckt top in out gnd
+X1 out in gnd clamp m=3
+XD9 in out gnd schottky_nbl1 Nx=1 m=8
+.ends
+"""
+    found = {path: (nodes, params) for path, nodes, params in netlist.instances(text, "xdut in out 0 top", "schottky_nbl1")}
+    assert found["xdut.x1.xd"][0] == ["out", "in", "0"]
+    assert float(found["xdut.x1.xd"][1]["m"]) == 6
+    assert float(found["xdut.xd9"][1]["m"]) == 8
+    with pytest.raises(netlist.NetlistError):
+        netlist.instances(text, "xdut in out 0 top", "npn13g2")
