@@ -135,8 +135,9 @@ def terminal(net, x, y, level, drop=0.0):
     stubs.append((net, "m%d" % high, x, y - drop, 0.15))
 
 
-def npn(name, nx, x, y, c, b, e, at=(0.0, 0.5, 0.0)):
-    """npn13G2; `at` shifts the collector, base and emitter stubs along their bars."""
+def npn(name, nx, x, y, c, b, e, at=(0.0, 0.5, 0.0), lift=0.0):
+    """npn13G2; `at` shifts the collector, base and emitter stubs along their bars, and `lift`
+    raises the collector's pads above its first via, away from the emitter's Metal2."""
     cell = pcell("npn13G2", {"Nx": nx})
     trans = db.Trans(db.Point(dbu(x), dbu(y)))
     top.insert(db.CellInstArray(cell.cell_index(), trans))
@@ -145,7 +146,7 @@ def npn(name, nx, x, y, c, b, e, at=(0.0, 0.5, 0.0)):
     span = pins[1][2] - pins[1][0]
     # The base bar lies 0.24 um from the emitter's Metal1 and Metal2: its via sits on the
     # bar alone and the pads above it drop 0.1 um away from the emitter.
-    for net, bar, shift, level, drop in ((c, pins[1], at[0], 1, 0.0), (b, pins[0], at[1], 1, 0.1), (e, emitter, at[2], 2, 0.0)):
+    for net, bar, shift, level, drop in ((c, pins[1], at[0], 1, -lift), (b, pins[0], at[1], 1, 0.1), (e, emitter, at[2], 2, 0.0)):
         cx = (bar[0] + bar[2]) / 2 + shift * span / 2
         terminal(net, cx, (bar[1] + bar[3]) / 2, level, drop)
     devices.append(name)
@@ -350,7 +351,7 @@ TRACKS = [
     "xtia_rf1_1", "xtia_rf1_2", "xtia_rf1_3", "xdum_xt_rf1_1", "xdum_xt_rf1_2", "xdum_xt_rf1_3",
     "xtia_rf2_1", "xtia_rf2_2", "xtia_rf2_3", "xdum_xt_rf2_1", "xdum_xt_rf2_2", "xdum_xt_rf2_3",
     "xsym_esa", "xsym_esb", "xsym_eda", "xsym_edb", "xsym_m", "xsym_sa", "xsym_sb", "sp", "sn",
-    "xtia_c1", "", "in", "", "rate_b", "", "in_d", "", "xdum_xt_c1",
+    "xtia_cb", "xdum_xt_cb", "xtia_c1", "", "in", "", "rate_b", "", "in_d", "", "xdum_xt_c1",
 ]
 TRACK_Y, H = layout_tracks(TRACKS)
 TOP = H + 5.0        # lowest edge of row T
@@ -383,8 +384,9 @@ for stage, x in ((SIG, -88.0), (DUM, -80.0)):
 # in-to-sw finger capacitors right of the switches; their stubs drop between the feedback
 # bars' end stubs. The width sets the coupling that Magic extracts (Cm_sw in tia.sp).
 FINGER_WIDTH = 5.0
+FINGER_HEIGHT = 4.0
 for stage, x in ((SIG, -71.0), (DUM, -56.6)):
-    fingers(stage["prefix"] + "cfsw", x, TOP + 26.5, FINGER_WIDTH, 4.0, net(stage, "in"), net(stage, "sw"))
+    fingers(stage["prefix"] + "cfsw", x, TOP + 26.5, FINGER_WIDTH, FINGER_HEIGHT, net(stage, "in"), net(stage, "sw"))
 
 # clamps right above the input pair, D1 of both stages, then D2 of both above them, so
 # in and out stay short; their stubs drop between those of the input pair
@@ -393,6 +395,21 @@ for stage, part, x, y, at in ((SIG, "d1", -21.4, 10.6, (-18.5, -14.0)), (DUM, "d
     anode, cathode = ("in", "out") if part == "d1" else ("out", "in")
     units = int(size("tia", "x" + part, "m") * size("tia", "x" + part, "nx"))
     schottky(stage["prefix"] + part, units, x, TOP + y, net(stage, anode), net(stage, cathode), at)
+
+# dark-side catchers above the clamps: the npn's stubs drop between those of D1 and the
+# input pair, the base resistor spans from a free place over D2 to one beside the input
+# pair, and the base's sink sits beyond the input pair's end dummy
+for stage, sign in ((SIG, -1), (DUM, 1)):
+    npn(stage["prefix"] + "qc", 1, 16.25 * sign, TOP + 19.0, "vcc_ef", net(stage, "cb"), net(stage, "in"), at=(0.0, -0.8 * sign, 0.8 * sign),
+        lift=0.1)
+    ends = (net(stage, "x"), net(stage, "cb")) if sign < 0 else (net(stage, "cb"), net(stage, "x"))
+    resistor(stage["prefix"] + "rc", "rppd", size("tia", "xrc", "w"), size("tia", "xrc", "l"), -10.2 if sign < 0 else 24.6,
+             TOP + 24.8, *ends)
+    mos(stage["prefix"] + "mc", "nmosHV", *wl("tia", "xmc"), 1, -42.5 if sign < 0 else 41.5, TOP + 8.5,
+        net(stage, "cb"), net(stage, "ibn"), "gnd", "gnd", -1)
+    # X to base finger capacitor above the base resistor, its buses on the resistor's ends (Cm_cc)
+    ends = (net(stage, "x"), net(stage, "cb")) if sign < 0 else (net(stage, "cb"), net(stage, "x"))
+    fingers(stage["prefix"] + "cfcc", -25.08 if sign < 0 else 9.72, TOP + 26.8, 15.36, 8.0, *ends)
 
 # cascodes and followers below the channel: Q3 Q2 | Q2 Q3, mirrored about the middle
 Y = BOTTOM - 3.78
