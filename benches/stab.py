@@ -54,8 +54,10 @@ MODE = MODES[sys.argv[1] if len(sys.argv) > 1 else "main"]
 
 
 def circuit(cells):
-    """The tia breaks and named loops of this netlist: the flat ones when it holds subckt core."""
-    if "core" in netlist.subckts(cells):
+    """The tia breaks and named loops of this netlist: the flat ones when it holds subckt core
+    without the tia below it (the extracted core; the schematic key holds core and its blocks)."""
+    found = netlist.subckts(cells)
+    if "core" in found and "tia" not in found:
         return TIA_FLAT, LOOPS | FLAT_LOOPS, True
     return TIA_SCHEMATIC, LOOPS, False
 
@@ -192,8 +194,11 @@ def deck(folder):
     if MODE["alone"]:
         (folder / "stab_bias.sp").write_text("* Itarix stab: the bias loops alone (written by benches/stab.py)\n" +
                                               header + cells + bias_alone(cells))
-    # the extracted core stands in for the schematic core and the blocks below it
-    upper = "".join((ROOT / "spice" / f).read_text() for f in ([] if flat else ["dummy.sp", "core.sp"]))
+    # the extracted core stands in for the schematic core and the blocks below it; the schematic
+    # key already holds dummy and core
+    found = netlist.subckts(cells)
+    upper = "".join((ROOT / "spice" / f"{name}.sp").read_text() for name in ("dummy", "core")
+                    if not flat and name not in found)
     top = probe_top((ROOT / "spice" / "itarix.sp").read_text())
     env = (ROOT / "benches" / "env.inc").read_text()
     text = ("* Itarix stab: double injection (written by benches/stab.py)\n" + header + cells + upper + top +

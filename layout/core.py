@@ -344,8 +344,8 @@ TRACKS = [
     "vcc_ef", "xsym_t", "vd",
     "vdd",
     "xsym_pd", "xsym_ca", "xsym_cb", "xsym_cz", "xsym_cmg", "xsym_ls", "xsym_ld",
-    "xsym_ma", "xsym_mb", "xsym_ct", "xsym_km", "xsym_kms",
-    "xsym_rka_1", "xsym_rkb_1", "xsym_rks_1", "xsym_rks_2", "xsym_rks_3", "xsym_rks_4", "xsym_rks_5",
+    "xsym_ma", "xsym_mb", "xsym_ct", "xsym_kx", "xsym_kms",
+    "xsym_ex", "xsym_ey", "xsym_rks_1", "xsym_rkg_1", "xsym_rex_1", "xsym_rey_1", "xsym_kc",
     "xtia_sw", "", "xdum_xt_sw",
     "xtia_rf1_1", "xtia_rf1_2", "xtia_rf1_3", "xdum_xt_rf1_1", "xdum_xt_rf1_2", "xdum_xt_rf1_3",
     "xtia_rf2_1", "xtia_rf2_2", "xtia_rf2_3", "xdum_xt_rf2_1", "xdum_xt_rf2_2", "xdum_xt_rf2_3",
@@ -465,18 +465,21 @@ mos(SYM + "mcm", "pmosHV", *wl("sym", "xmcm"), 24, 213.00, TOP + 0.8, SYM + "m",
 mos(SYM + "pca", "pmosHV", *wl("sym", "xpca"), 1, 241.00, TOP + 0.8, SYM + "ma", SYM + "ma", "vdd", "vdd", -1)
 mos(SYM + "pcb", "pmosHV", *wl("sym", "xpcb"), 1, 247.00, TOP + 0.8, SYM + "mb", SYM + "ma", "vdd", "vdd", -1)
 mos(SYM + "pcs", "pmosHV", *wl("sym", "xpcs"), 5, 253.00, TOP + 0.8, SYM + "cmg", SYM + "mb", "vdd", "vdd", -1)
-mos(SYM + "mks", "nmosHV", *wl("sym", "xmks"), 1, 266.00, TOP + 0.8, SYM + "kms", "ibn_sym", "gnd", "gnd", -1)
 mos(SYM + "mct", "nmosHV", *wl("sym", "xmct"), 1, 275.00, TOP + 0.8, SYM + "ct", "ibn_sym", "gnd", "gnd", -1)
 mos(SYM + "mca", "nmosHV", *wl("sym", "xmca"), 1, 281.00, TOP + 0.8, SYM + "ma", SYM + "ld", SYM + "ct", "gnd", -1)
 mos(SYM + "mcb", "nmosHV", *wl("sym", "xmcb"), 1, 288.00, TOP + 0.8, SYM + "mb", SYM + "kms", SYM + "ct", "gnd", -1)
 mos(SYM + "mcl", "nmosHV", *wl("sym", "xmcl"), 1, 295.00, TOP + 0.8, SYM + "cmg", "ibn_sym", "gnd", "gnd", -1)
 
-# common-mode sense and the loop's zero, one block of rppd bars
-for device, ends, parts, rows in (("xrka", ("sp", SYM + "km"), 2, [0, 1]), ("xrkb", ("sn", SYM + "km"), 2, [2, 3]),
-                                  ("xrks", (SYM + "km", SYM + "kms"), 6, [4, 5, 6, 7, 8, 9])):
+# common-mode sense, its shift current and the loop's zero, one block of rppd bars; the
+# shift current's npn mirror beyond it
+for device, ends, parts, rows in (("xrks", (SYM + "m", SYM + "kms"), 2, [0, 1]), ("xrkt", ("vcc_ef", SYM + "kx"), 1, [2]),
+                                  ("xrey", (SYM + "ey", "gnd"), 2, [3, 4]), ("xrex", (SYM + "ex", "gnd"), 2, [5, 6]),
+                                  ("xrkg", (SYM + "kx", "gnd"), 2, [7, 8]), ("xrkc", (SYM + "kms", SYM + "kc"), 1, [9])):
     total = size("sym", device, "l")
     chain("rppd", size("sym", device, "w"), total, parts, ends, 302.0 + round(total / parts * 200) / 200, TOP + 0.5, rows,
           0.8, SYM + device[1:], pitch=2.0)
+npn(SYM + "qkx", int(size("sym", "xqkx", "nx")), 394.0, TOP + 3.33, SYM + "kx", SYM + "kx", SYM + "ex", at=(-0.6, 0.6, 0.0))
+npn(SYM + "qky", int(size("sym", "xqky", "nx")), 404.0, TOP + 3.33, SYM + "kc", SYM + "kx", SYM + "ey", at=(-0.6, 0.6, 0.0))
 length = size("sym", "xrz", "l")
 resistor(SYM + "rz", "rppd", size("sym", "xrz", "w"), length, 302.0 + length + 8.8, TOP + 0.5 + 20.0, SYM + "mb", SYM + "cz")
 

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------------
 * sym.sp: symmetry stage, lifted npn pair with common-mode loop
 * ------------------------------------------------------------------------------------------------
-.subckt sym vs vd sp sn ibn rate rate_b vdd gnd
+.subckt sym vs vd sp sn vcc_ef ibn rate rate_b vdd gnd
 
 * bias
 XMr  ibn ibn gnd gnd sg13_hv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u ; 100 uA unit
@@ -10,9 +10,9 @@ XMb  pd ibn gnd gnd sg13_hv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 XMpd pd pd vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=12p ad=12p ps=80.6u pd=80.6u
 XCpd pd vdd cap_cmim w=26u l=26u
 
-* level lift
-XMis ls pd vdd vdd sg13_hv_pmos w=120u l=0.5u ng=8 as=36p ad=36p ps=240.6u pd=240.6u ; 300 uA
-XMid ld pd vdd vdd sg13_hv_pmos w=120u l=0.5u ng=8 as=36p ad=36p ps=240.6u pd=240.6u
+* level lift: 175 uA a side, so ld + 0.48 V stays below vdd - 0.1 V at ss_cold
+XMis ls pd vdd vdd sg13_hv_pmos w=70u l=0.5u ng=8 as=21p ad=21p ps=140.6u pd=140.6u
+XMid ld pd vdd vdd sg13_hv_pmos w=70u l=0.5u ng=8 as=21p ad=21p ps=140.6u pd=140.6u
 XMfs gnd vs ls ls sg13_hv_pmos w=96u l=0.45u ng=8 as=28.8p ad=28.8p ps=192.6u pd=192.6u
 XMfd gnd vd ld ld sg13_hv_pmos w=96u l=0.45u ng=8 as=28.8p ad=28.8p ps=192.6u pd=192.6u
 XCbs ls vs cap_cmim w=73u l=73u ; 8 pF
@@ -34,11 +34,18 @@ XMcm m cmg vdd vdd sg13_hv_pmos w=600u l=0.45u ng=24 as=180p ad=180p ps=1200u pd
 XRlp m sp gnd rppd w=10u l=2.56u ; 74 ohm
 XRln m sn gnd rppd w=10u l=2.56u
 
-* common-mode loop: holds the collectors' mean 0.44 V above the lifted dummy level ld
-XRka sp km gnd rppd w=1u l=77u ; 20 kohm
-XRkb sn km gnd rppd w=1u l=77u
-XRks km kms gnd rppd w=1u l=300u ; 78 kohm at 5 uA
-XMks kms ibn gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 5 uA
+* common-mode loop
+* The loop holds the off collector's node m at ld + 1.14 x (1.22 V - Vbe), so the off transistor's
+* VCE, m - ld + Vbe, stays near 1.4 V at every corner. The shift is a ratio of rppd times a level
+* taken from vcc_ef (bandgap), so rppd's spread cancels.
+XRks m kms gnd rppd w=1u l=140u ; 36.5 kohm
+XRkt vcc_ef kx gnd rppd w=1u l=25u ; with Rkg: 1.22 V behind 5.3 kohm
+XRkg kx gnd gnd rppd w=1u l=110u
+XQkx kx kx ex gnd npn13G2 Nx=2 ; 15 uA at tt
+XRex ex gnd gnd rppd w=1u l=103u ; 26.7 kohm
+XRkc kms kc gnd rppd w=1u l=77u ; 20 kohm: takes 0.3 V of Qky's VCE, which peaks 0.08 V above its DC level
+XQky kc kx ey gnd npn13G2 Nx=2
+XRey ey gnd gnd rppd w=1u l=103u
 XMct ct ibn gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 20 uA tail
 XMca ma ld ct gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMcb mb kms ct gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u

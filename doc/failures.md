@@ -192,6 +192,50 @@ pole. Fix: XRz 3 -> 5 kohm, so the Miller zero sits near that pole: 63.45 deg at
 extracted netlist (scratch configuration with XRz alone changed; XCcm 4 -> 6 pF instead gave
 53.05 deg and a slower loop).
 
+### sym common-mode loop out of reach at ss_cold (R18)
+Seen: the loop held the collectors' mean 0.44 V above ld, which at ss_cold (and in the dark at
+ss_hot) lay above what the collectors can reach below vdd, so it railed there and symcm_stability
+had no figure (stab bench, schematic, ss_cold: every case railed, |T| at most -52 dB). Held in
+regulation, the off transistor would sit at 0.61 V + Vbe, about 1.53 V at ss_cold.
+Cause: the loop sensed the collectors' mean, so the off collector sat one load drop (rppd) above
+the target, and the 0.39 V shift came from a fixed 5 uA in rppd. Both grow at wcs, where Vbe and
+the lift are largest and vdd is lowest.
+Fix: the loop senses the load node m, which the off collector sits at, and shifts it down by
+1.14 x (1.22 V - Vbe). The shift current comes from a divider on vcc_ef through a degenerated npn
+mirror (Qkx, Qky, Nx 2), so it is a ratio of rppd and rppd's spread cancels. Because the shift
+falls as Vbe rises, the off transistor's VCE at the operating point (m - ld + Vbe) stays between
+1.35 and 1.41 V at the five corners. The lift's sources went from 300 to 175 uA a side, which
+lowers ld by 0.07 V at ss_cold, so the target (ld + 0.48 V, vdd - 0.11 V) lies within the load's
+range. At ff_hot the target is ld + 0.64 V, which keeps m above its old level (2.09 against
+2.055 V in the dark), because the cml's off side follows m there. A trial with a 150 uA lift
+lowered m at ff_hot by 0.05 V and the cml's xqa2 read 1.565 V (schematic) and 1.503 V
+(extracted).
+A 20 kohm resistor in series with Qky's collector was added after Qky itself read 1.498 V at
+ss_cold on the extracted core (40 us records), 0.08 V above its DC level.
+Figures (signoff sim, operating points from a scratch deck on the schematic, the rest on the
+extracted core):
+
+| figure | ss_cold | ff_hot |
+|---|---|---|
+| m - ld at the operating point, dark to 500 uA (schematic) | 0.480 V | 0.639 V |
+| symcm_stability, both ranges, dark and 500 uA | 88.9 deg | 73.2 deg |
+| symcm_stability_mid | 88.9 deg | not run |
+| vce (worst device) | 1.419 V (sym pair) | 1.479 V (cml xqa2) |
+| sym pair's largest VCE | 1.419 V | 1.461 V |
+| sym signal transistor's largest VBC, 1.9 / 3.5 Gb/s | 0.393 / 0.272 V | 0.471 / 0.233 V |
+| zt, bw | 81.38 dBohm, 4.079 GHz | 76.47 dBohm, 4.300 GHz |
+| zt_1g9, bw_1g9 | 90.05 dBohm, 2.305 GHz | 85.01 dBohm, 2.422 GHz |
+
+On the schematic, symcm_stability read 90.5 deg at ss_cold and 84.6 deg at ff_cold with the
+150 uA lift and no Qky resistor; noise at ff_hot read 444.3 nA on the extracted core with the
+150 uA lift. tt and ss_hot were not run on this circuit. At ss_hot the operating point puts m
+0.64 V above ld (0.62 before), so the sym pair's VCE there, 1.467 V before, may rise by about
+0.02 V.
+Open: VBC of the signal transistor on '0' bits at ss_cold (0.39 V in the 1.9 Gb/s range against
+0.3 V). The largest VCE of the off transistor plus the largest VBC of the on one is set by the
+swing at ls, not by the loop (about 1.8 V at ss_cold in the 1.9 Gb/s dark-start record), so both
+cannot stay within 1.45 and 0.3 V. The loop takes VCE first.
+
 ### tia at a 250 uA mean: no operating point at ff_cold and ss_cold (converges on the redesign)
 Seen: with the tia also read at a 250 uA mean (R13), the 1.9 Gb/s operating point did not converge
 at ss_cold and ff_cold (first cut), and at ff_cold on the redesigned circuits as they stood near 04:20 (it
