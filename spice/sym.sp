@@ -35,7 +35,7 @@ XRlp m sp gnd rppd w=10u l=2.56u ; 74 ohm
 XRln m sn gnd rppd w=10u l=2.56u
 
 * common-mode loop
-* The loop holds the off collector's node m at ld + 1.14 x (1.22 V - Vbe), so the off transistor's
+* The loop holds the off collector's node m at ld + 1.14 x (1.22 V - Vbe(Qkx)), so the off transistor's
 * VCE, m - ld + Vbe, stays near 1.4 V at every corner. The shift is a ratio of rppd times a level
 * taken from vcc_ef (bandgap), so rppd's spread cancels.
 XRks m kms gnd rppd w=1u l=140u ; 36.5 kohm
