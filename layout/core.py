@@ -351,7 +351,7 @@ TRACKS = [
     "xtia_rf1_1", "xtia_rf1_2", "xtia_rf1_3", "xdum_xt_rf1_1", "xdum_xt_rf1_2", "xdum_xt_rf1_3",
     "xtia_rf2_1", "xtia_rf2_2", "xtia_rf2_3", "xdum_xt_rf2_1", "xdum_xt_rf2_2", "xdum_xt_rf2_3",
     "xsym_esa", "xsym_esb", "xsym_eda", "xsym_edb", "xsym_m", "xsym_sa", "xsym_sb", "sp", "sn",
-    "xtia_cb", "xdum_xt_cb", "xtia_c1", "", "in", "", "rate_b", "", "in_d", "", "xdum_xt_c1",
+    "xtia_cb", "xdum_xt_cb", "xtia_es", "xdum_xt_es", "xtia_c1", "", "in", "", "rate_b", "", "in_d", "", "xdum_xt_c1",
 ]
 TRACK_Y, H = layout_tracks(TRACKS)
 TOP = H + 5.0        # lowest edge of row T
@@ -384,7 +384,7 @@ for stage, x in ((SIG, -88.0), (DUM, -80.0)):
 # in-to-sw finger capacitors right of the switches; their stubs drop between the feedback
 # bars' end stubs. The width sets the coupling that Magic extracts (Cm_sw in tia.sp).
 FINGER_WIDTH = 5.0
-FINGER_HEIGHT = 4.0
+FINGER_HEIGHT = 3.6
 for stage, x in ((SIG, -71.0), (DUM, -56.6)):
     fingers(stage["prefix"] + "cfsw", x, TOP + 26.5, FINGER_WIDTH, FINGER_HEIGHT, net(stage, "in"), net(stage, "sw"))
 
@@ -398,15 +398,19 @@ for stage, part, x, y, at in ((SIG, "d1", -21.4, 10.6, (-18.5, -14.0)), (DUM, "d
 
 # dark-side catchers above the clamps: the npn's stubs drop between those of D1 and the
 # input pair, the base resistor spans from a free place over D2 to one beside the input
-# pair, and the base's sink sits beyond the input pair's end dummy
+# pair, and the base's sink sits beyond the input pair's end dummy with its emitter
+# resistor along D2's lower edge. Both resistor lengths are set by these places.
 for stage, sign in ((SIG, -1), (DUM, 1)):
     npn(stage["prefix"] + "qc", 1, 16.25 * sign, TOP + 19.0, "vcc_ef", net(stage, "cb"), net(stage, "in"), at=(0.0, -0.8 * sign, 0.8 * sign),
         lift=0.1)
     ends = (net(stage, "x"), net(stage, "cb")) if sign < 0 else (net(stage, "cb"), net(stage, "x"))
     resistor(stage["prefix"] + "rc", "rppd", size("tia", "xrc", "w"), size("tia", "xrc", "l"), -10.2 if sign < 0 else 24.6,
              TOP + 24.8, *ends)
-    mos(stage["prefix"] + "mc", "nmosHV", *wl("tia", "xmc"), 1, -42.5 if sign < 0 else 41.5, TOP + 8.5,
-        net(stage, "cb"), net(stage, "ibn"), "gnd", "gnd", -1)
+    npn(stage["prefix"] + "qs", 1, 42.7 * sign, TOP + 18.3, net(stage, "cb"), "vcc_ef", net(stage, "es"), at=(-0.8, 0.0, 0.8),
+        lift=0.1)
+    ends = ("gnd", net(stage, "es")) if sign < 0 else (net(stage, "es"), "gnd")
+    resistor(stage["prefix"] + "re", "rppd", size("tia", "xre", "w"), size("tia", "xre", "l"), -30.38 if sign < 0 else 45.16,
+             TOP + 13.5, *ends)
     # X to base finger capacitor above the base resistor, its buses on the resistor's ends (Cm_cc)
     ends = (net(stage, "x"), net(stage, "cb")) if sign < 0 else (net(stage, "cb"), net(stage, "x"))
     fingers(stage["prefix"] + "cfcc", -25.08 if sign < 0 else 9.72, TOP + 26.8, 15.36, 8.0, *ends)

@@ -19,7 +19,7 @@ XMn0 ibn ibn gnd gnd sg13_hv_nmos w=5u l=0.45u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 XMn1 pg ibn gnd gnd sg13_hv_nmos w=5u l=0.45u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 
 * damping of X against bond-wire peaking
-XRda x xa gnd rsil w=1u l=257.7u
+XRda x xa gnd rsil w=1u l=330u ; 2.3 kohm
 XCda xa gnd cap_cmim w=25.8u l=25.8u
 XRdb x xb gnd rsil w=1u l=114.4u ; 3.5 Gb/s range only
 XCdb xb xs cap_cmim w=25.8u l=25.8u
@@ -36,11 +36,12 @@ XCb2 vb2 gnd cap_cmim w=25.8u l=25.8u
 * X floor at vcas - Vbe: limits the fall of X on light-on edges
 XQfl vcc_ef vcas x gnd npn13G2 Nx=2 selft=0 ; off but in overload, so no self-heating: the kit's model stalls ngspice near zero current
 
-* dark-side catcher: a follower from X less 0.25 V into `in`, so that on '0' bits at a large mean
-* it, not D2, carries the sink's current, and Q1 stays on; off by 0.25 V in the dark and at small signals
+* dark-side catcher: a follower from X less about 0.3 V into `in`. On '0' bits at a large mean it,
+* not D2, carries the sink's current, so Q1 stays on; in the dark it sits 0.3 V short of conducting.
 XQc  vcc_ef cb in gnd npn13G2 Nx=1
-XRc  x cb gnd rppd w=1u l=14.4u ; ~4 kohm: 0.2 V at 50 uA; the length is fixed by layout/core.py, the current trims the offset
-XMc  cb ibn gnd gnd sg13_hv_nmos w=2.5u l=0.45u as=0.75p ad=0.75p ps=5.6u pd=5.6u ; 50 uA
+XRc  x cb gnd rppd w=1.2u l=14.4u ; 3.2 kohm; length fixed by layout/core.py
+XQs  cb vcc_ef es gnd npn13G2 Nx=1 ; sink of (vcc_ef - Vbe) / Re: the offset grows with temperature, as Qc's leakage would
+XRe  es gnd gnd rppd w=0.5u l=14.78u ; 7.7 kohm, 90 uA; length fixed by layout/core.py
 
 * emitter follower
 XQ3  vcc_ef x out gnd npn13G2 Nx=6
@@ -52,6 +53,6 @@ XRf2 in sw gnd rsil w=0.5u l=177u
 XMsw sw rate out gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=6p ad=6p ps=40.6u pd=40.6u ; 1.35 kohm with Rf1 at rate = vdd
 XD1  in out gnd schottky_nbl1 Nx=1 m=8 ; unit devices with m, as the LVS deck extracts them
 XD2  out in gnd schottky_nbl1 Nx=1 m=2 ; few units: each adds its substrate pnp's flicker noise
-Cm_sw in sw 17.5f ; metal fingers beside the switch (layout/core.py): damps the loop's peak in the 3.5 Gb/s range
-Cm_cc x cb 142f ; metal fingers above the catcher (layout/core.py): the base follows X within an edge, so '0' bits overshoot less
+Cm_sw in sw 15f ; metal fingers beside the switch (layout/core.py): damps the loop's peak in the 3.5 Gb/s range
+Cm_cc x cb 142f ; metal fingers above the catcher (layout/core.py): the base follows X within an edge
 .ends tia
