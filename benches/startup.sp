@@ -3,6 +3,8 @@ Itarix startup: the supply ramps from 0 to vdd in 1 us, dark; settling of the DC
 * value); the record then runs to 600 us. benches/post.py startup prints settle_us: the last time v(outp,outn)
 * lies more than 1 mV from that operating point's value. A record that does not end within 1 mV
 * of it fails (no figure). settle_us is the larger of the two ranges.
+* The step is held to 25 ns: at 50 and 40 ns ngspice stalled on the tia's X floor npn 11.9 us into
+* the 1.9 Gb/s record at ff_cold.
 .include ../spice/core.sp
 .include ../spice/dummy.sp
 .include ../spice/itarix.sp
@@ -14,13 +16,13 @@ set filetype=binary
 op
 write startup_op_r35.raw v(outp) v(outn)
 save v(outp) v(outn)
-tran 20n 600u 0 50n
+tran 20n 600u 0 25n
 write startup_r35.raw v(outp) v(outn)
 reset
 alter vrate dc = 0
 op
 write startup_op_r19.raw v(outp) v(outn)
-tran 20n 600u 0 50n
+tran 20n 600u 0 25n
 write startup_r19.raw v(outp) v(outn)
 .endc
 .end

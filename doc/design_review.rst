@@ -5,12 +5,14 @@ design_review.rst  review findings and what covers each
 1. Findings
 ===========
 
-The plan was reviewed twice before design work, by reviewers who had only the requirements and the
-plan and worked concrete cases through it by hand: R1 to R10 on the first plan, R11 to R15 on the
-headroom redesign and the drawn core. A third set of cases (C1 to C3) came from a later reading of
-the first-cut benches. Nothing was simulated in the reviews. The table below gives, for each
-finding, the failing case, its severity, the fix or the reason for none, and the bench, row or test
-that covers it. Figures in the last column are from the run named in section 2.
+The plan was reviewed three times, by reviewers who had only the requirements and the plan (and, in
+the third round, the recorded results) and worked concrete cases through it by hand: R1 to R10 on
+the first plan, R11 to R15 on the headroom redesign and the drawn core, R16 to R25 on the dark side,
+the sym loop, the whole preamp drawn and the receiver front end. A further set of cases (C1 to C3)
+came from a later reading of the first-cut benches. Nothing was simulated in the reviews. The table
+below gives, for each finding, the failing case, its severity, the fix or the reason for none, and
+the bench, row or test that covers it. Figures in the last column are from the run named in section
+2.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +109,64 @@ that covers it. Figures in the last column are from the run named in section 2.
      - medium
      - Clamps written as Nx 1 units with m; Magic's capacitance mapped by net name.
      - LVS of the core in signoff/core.toml; rows bw and bw_1g9 on the extracted core.
+   * - R16
+     - A triode Rf shunt sized to 500 ohm small-signal does not hold the '0' bits: at the 504 uA
+       operating point at ss_cold an hv nmos pinches near 240 uA, and D2 still conducts.
+     - high
+     - The shunt and a dark-side npn catcher were compared by the shortest benches; the catcher
+       was taken (doc/failures.md, Dark side at overload).
+     - Rows duty and x_room; the duty and headroom benches print out - in on '0' and '1' bits and
+       D2's current at the operating point and on '0' bits.
+   * - R17
+     - X's matching load cannot be an nmos, and a shunt raises the tia's loop gain at 500 uA.
+     - high
+     - The catcher adds no small-signal path while it is off; its offset grows with temperature,
+       so it leaks under 0.2 uA in the dark at 85 C.
+     - Rows tia_stability and tia_stability_mid at every corner, noise at ff_hot.
+   * - R18
+     - A sym loop that regulates at ss_cold puts the off transistor near 1.53 V.
+     - high
+     - The loop senses the off collector's node m and holds it at ld plus a bandgap-referred
+       shift that cancels rppd's spread; the lift's sources are 175 uA.
+     - Rows symcm_stability, symcm_stability_mid and vce at every corner; the headroom bench
+       names the worst device.
+   * - R19
+     - The CI budget passes its own cap once the whole preamp is drawn.
+     - high
+     - CI within 180 core-minutes; ``.ci/run`` prints the CPU time it used.
+     - The landing's clean-clone CI run (README).
+   * - R20
+     - Drawing the cml leaves its planted circuit faults uncaught.
+     - high
+     - Faults of a drawn block are slips its layout script draws, built with ``make layout``.
+     - Not built yet: the cml, dcloop and bias are not drawn.
+   * - R21
+     - Stacked npn levels leave hv-nmos tails in triode at ss_cold (limiting amplifier, loss-of-
+       signal detector).
+     - high
+     - The first pair takes the preamp's level directly; every stack is budgeted from the bottom.
+     - Not built yet (signoff/pending ``la``, ``los``).
+   * - R22
+     - No run shows the no-light error rate that the loss-of-signal rule depends on.
+     - high
+     - A dark record with a seeded noise current scaled to .noise, labelled an estimate.
+     - Not built yet (signoff/pending ``los``).
+   * - R23
+     - The receiver's benches do not fit the CI budget.
+     - medium
+     - One combined preamp, amplifier and detector record per corner.
+     - Not built yet (signoff/pending ``la``, ``los``).
+   * - R24
+     - Nothing keeps the detector's latches at the eye centre outside the bench.
+     - medium
+     - The datasheet states the clock-to-data phase window; the bench shows no error at the
+       best phase +-0.25 UI.
+     - Not built yet (signoff/pending ``los``).
+   * - R25
+     - The published thresholds make the loss-of-signal flag toggle at a constant input.
+     - medium
+     - Clear after three windows with fewer than 32 errors; set above 128.
+     - Not built yet (signoff/pending ``los_logic``).
    * - C1
      - A start-up figure judged against its own end passes a lock-up.
      - high

@@ -44,9 +44,9 @@ The datasheet is doc/datasheet.md.
 
 | file | block |
 |---|---|
-| `spice/tia.sp` | npn13G2 common-emitter input (two Nx 5 halves), cascode with a buffered base, npn floor on X, emitter follower on the 1.5 V vcc_ef rail, rsil Rf with an hv-nmos range switch, antiparallel schottky_nbl1 clamps as unit devices (8 and 2) |
+| `spice/tia.sp` | npn13G2 common-emitter input (two Nx 5 halves), cascode with a buffered base, npn floor on X, emitter follower on the 1.5 V vcc_ef rail, rsil Rf with an hv-nmos range switch, antiparallel schottky_nbl1 clamps as unit devices (8 and 2), dark-side catcher (npn follower from X less about 0.3 V into `in`) |
 | `spice/dummy.sp` | one tia with a 250 fF cap_cmim on its input and a ~20 MHz rppd/cap_cmim low pass on its output |
-| `spice/sym.sp` | hv-pmos level lift, degenerated npn pair as a cross-quad, common-mode load held by a loop referred to the lifted dummy level, hv-pmos range shunt |
+| `spice/sym.sp` | hv-pmos level lift, degenerated npn pair as a cross-quad, load node held by a loop at the lifted dummy level plus a bandgap-referred shift, hv-pmos range shunt |
 | `spice/cml.sp` | degenerated npn pair, 10 mA tail, 50 ohm rppd back-terminations |
 | `spice/dcloop.sp` | sense RC, two-stage MOS gm-C integrator (40 pF cap_cmim), trim and signal sink, slew-boost start-up aid |
 | `spice/bias.sp` | mirrors of the bench's 100 uA, vcas, 1.5 V vcc_ef regulator on a bandgap, hv inverter for rate_b |
@@ -124,21 +124,30 @@ Each departure from the architecture plan that a simulation forced (doc/failures
   dark-side clamp D2 is 2 unit devices and the light-side D1 8, because each schottky_nbl1 unit
   brings its substrate pnp's modelled flicker noise. The follower's pull-down is 4.5 mA.
 - sym: the level lift is an hv-pmos source follower with an 8 pF bypass; a series RC across the
-  collectors cancels the HBTs' self-heating gain step. The collectors' common mode is held 0.44 V
-  above the lifted dummy level by a two-stage loop driving a pmos beside a 190 ohm resistor; at
-  ss_cold that level lies above vdd, so the loop rails there. The sym x cml gain does not follow
-  rsil as R10 planned.
+  collectors cancels the HBTs' self-heating gain step. A two-stage loop driving a pmos beside a
+  190 ohm resistor holds the load node m, where the off collector sits, at the lifted dummy level
+  ld plus 1.14 x (1.22 V - Vbe), taken from a divider on vcc_ef through a degenerated npn mirror,
+  so rppd's spread cancels and the loop regulates at every corner (R18); the lift's sources are
+  175 uA. The sym x cml gain does not follow rsil as R10 planned.
 - cml and sym tails are hv-nmos unit mirrors, not npn mirrors (beta falls to 312 at ss_hot).
 - dcloop: the integrator's input pair is hv nmos (2000 um2 a device), not lv pmos, because the
   sensed common mode (vdd - 0.25 V) leaves no room for a pmos pair. The gain stage's load sinks
   twice the slew boost's current, so the acquisition from the dark has no wrong-way start.
 - bias: vcas is two Vbe plus ~0.19 V; vcc_ef is a regulator on a bandgap with a 1.5 mA floor load,
   which holds its margin above 45 deg with the followers' current off the rail.
-- The drawn core's parasitics moved four values (doc/failures.md, Extracted core): a 17.5 fF metal
-  finger capacitor from in to sw in each stage damps the tia loop's 3 GHz peak in the 3.5 Gb/s
-  range; the X damping is Rda 257.7 um and Rdb 114.4 um of rsil, so the 1.9 Gb/s range is damped
-  less; the sym common-mode loop's zero resistor is 5 kohm; and the cml's emitter resistors are
-  1.1 ohm, which holds the off side's VCE under 1.5 V at ff_hot.
+- The drawn core's parasitics moved four values (doc/failures.md, Extracted core): a metal finger
+  capacitor from in to sw in each stage (15 fF since the catcher) damps the tia loop's 3 GHz peak
+  in the 3.5 Gb/s range; the X damping is Rda 330 um and Rdb 114.4 um of rsil, so the 1.9 Gb/s
+  range is damped less; the sym common-mode loop's zero resistor is 5 kohm; and the cml's emitter
+  resistors are 1.1 ohm, which holds the off side's VCE under 1.5 V at ff_hot.
+- tia, dark side at overload: the plan's two candidates were compared on the schematic at ss_cold
+  (doc/failures.md, Dark side at overload). The dark-side catcher was taken over the mean-driven
+  Rf shunt, which needed a replica, two sink copies, a switched RC on X and new ports. The catcher
+  is an npn (Nx 1) from vcc_ef into `in` whose base sits at X less about 0.3 V: a 3.2 kohm rppd
+  from X, a 142 fF metal-finger capacitor from X, and a sink of (vcc_ef - Vbe) over 7.7 kohm, so
+  the offset grows with temperature and the catcher leaks under 0.2 uA in the dark at 85 C. Rda
+  went to 330 um (bw_1g9) and the in-to-sw fingers to 15 fF (bw). The catcher is drawn above the
+  clamps in layout/core.py.
 - The 250 uA mean's loop margins are their own rows (tia_stability_mid, symcm_stability_mid) in a
   bench of their own (stab_mid), so that an operating point lost there leaves the other margins
   standing.

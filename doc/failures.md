@@ -553,3 +553,67 @@ its parameters but not model_zt. Each candidate below was run through the model 
   tt and from 128.6 to 22.6 mV at ff_hot.
 The layout script's stub placement does not follow every change of a resistor's length or a
 capacitor's side. That is a limit of layout/core.py, and it is left open.
+
+## Dark side at overload: the catcher
+Duty at 1 mApp missed at four corners on the extracted core (39.3 % at ss_cold, 44.8 % at tt) and
+x_room at ss_cold (0.051 V). On '0' runs at the 504 uA operating point the sink's current had to come
+through Rf and the two-unit D2 (1360 ohm a unit), `in` fell to 0.65 V, Q1 cut off and X climbed to
+2.22 V, so the tia output crossed the dummy level on a slow tail one way and a fast edge the other.
+The values inside that topology had been tried three times (DC loop acquisition, above).
+
+### Two candidates on the schematic
+Both were judged at ss_cold with the duty bench (1 mApp, 3.5 Gb/s range, from the op for the mean)
+on the schematic, where today's circuit read 43.21 % (and 42.78 % in the 1.9 Gb/s range).
+- Mean-driven Rf shunt (on a branch, schematic only, not drawn): an sg13_lv_pmos 8/0.13 um across
+  Rf with its well on `out`, its gate from a replica pmos on the dummy's output fed by a tenth of
+  the sink's current, and a second tenth switching an RC onto X. Duty 50.99 % (52.80 % in the
+  1.9 Gb/s range), out - in on '0' runs +0.21 V, x_room 0.225 V at ss_cold, noise 456.4 nA at
+  ff_hot on the schematic (458.4 before). With the shunt alone the tia's margin at 500 uA and
+  ff_cold was 42.3 deg (at least 45); the switched RC on X brought it to 53.9 deg. It cost 0.14 GHz
+  of bw and 0.10 GHz of bw_1g9 at ss_hot, and two new ports through dummy, core and itarix.
+- Dark-side catcher: an npn13G2 (Nx 1) with its collector on vcc_ef, its emitter on `in` and its
+  base at X less an offset across a resistor. Duty 47.56 % with 5 kohm and a 50 uA sink, 52.11 %
+  with 3.5 kohm; Nx 2 gave 53.25 %.
+The catcher was taken: four devices a stage, no port, and no change to the small-signal loop while
+it is off.
+
+### Attempt 1: catcher from X, no base capacitor (rejected)
+Drawn above the clamps (base resistor rppd 14.4 um, about 4 kohm, 50 uA sink). On the extracted core
+duty read 53.0 % at tt and 46.4 % at ss_cold. '0' bits overshot to out - in = 0.44 V at tt with D2
+at 121 uA, because the base followed X only through the resistor and its own capacitance.
+Variants at tt (the same extraction, one line changed): a 150 ohm emitter resistor 51.4 % (0.445 V
+peak), 37.5 fF across the base resistor 51.5 % (0.356 V), 150 fF 52.2 % (0.270 V, D2 6 uA).
+
+### Attempt 2: X-to-base capacitor (rejected)
+A 150 fF cap_cmim, then 142 fF of metal fingers above the catcher (Cm_cc), with the 50 uA sink:
+duty 49.6 to 52.4 % at the five corners, but noise read 450.2 nA at ff_hot and bw 2.53 GHz at
+ss_hot (2.44 GHz while the base's stub ran beside the emitter's; the collector's stub now runs
+between them). Cause, from the same extraction with the catcher's emitter left open: with a 0.2 V
+offset the catcher leaked about 2 uA at 85 C, which took 0.56 dB off zt at ss_hot (79.28 to
+78.72 dBohm) and raised the noise, and the base network's stub from the upper row to X's track
+added 16 fF to X (22.7 to 38.8 fF of wiring).
+Also tried and rejected: the capacitor from `out` instead of X (duty 46.0 % at ss_cold); a base
+referred to `out` through a diode-connected npn at 20 and at 200 uA (duty 44.8 % at tt, 41.4 % at
+ss_cold: Qc saturates, its collector on the 1.5 V rail, and the diode's source cannot give the base
+current); the in-to-sw fingers narrowed from 17.5 to 11 fF (bw 2.71 GHz, noise 476.9 nA); no base
+capacitor with 2 kohm and 100 uA (noise 464.7 nA, duty 53.3 % at tt).
+
+### Attempt 3: offset that follows temperature (the design)
+A larger sink stops the leakage (65 uA from the bias mirror: zt 79.19 dBohm at ss_hot, noise 431.9
+nA at ff_hot), but the offset then spread with the corner (0.34 V at ss_cold, 0.25 V at ff_hot,
+from rppd and the short mirror's drain voltage), and duty read 45.7 % at ss_cold. A mirror 2 um long
+held the current at tt, ss_cold and ff_hot but gave 85 uA at ss_hot and 51 uA at ff_cold (duty
+53.2 % at ff_cold). The sink is now an npn13G2 whose base is on vcc_ef, with (vcc_ef - Vbe) across a
+7.7 kohm rppd, so the offset grows with temperature as the leakage would, and rppd's spread cancels
+in the ratio of the two resistors: 0.267 V at the cold corners, 0.292 V at tt, 0.314 V at the hot
+ones. Rda went from 257.7 to 330 um of rsil (bw_1g9) and the in-to-sw fingers from eight rows to
+seven (15 fF, bw). With the sym loop of R18 merged, on the extracted core (signoff sim, one bench
+at one corner): duty 50.3 to 52.5 % at the five corners, noise 447.4 nA at ff_hot, bw 2.56 GHz and
+bw_1g9 1.42 GHz at ss_hot; and with a 65 uA mirror sink, x_room 0.169 V at ss_cold.
+The catcher's figures in the whole sign-off run are in the README.
+
+### Start-up record stalled at ff_cold
+With the catcher, the startup bench's 1.9 Gb/s record at ff_cold stopped on 'timestep too small' at
+11.9 us, at the X floor npn (xtia_xqfl), with the record's largest step at 50 ns; at 40 ns it
+stopped at the same time. With the largest step at 25 ns it ran through: settle 76.8 us at ff_cold.
+The bench now holds the step to 25 ns at every corner, which costs CPU time.
