@@ -203,59 +203,97 @@ cml, dcloop and bias.
      - figures
      - state
    * - R1
-     - offset -0.76 / +0.80 mV at tt (30 seeds); ``make mismatch`` last ran on the schematic
-       (-0.71 / +0.68 mV at ss_hot, -0.68 / +0.70 mV at ff_cold)
+     - offset -0.68 / +0.75 mV at tt (30 seeds); ``make mismatch`` on the extracted core: -0.69 /
+       +0.72 mV at ss_hot, -0.68 / +0.76 mV at ff_cold
      - met
    * - R2
-     - duty bench at the 1 mApp mean: sink 464 to 465 uA, integrator output 0.53 to 1.06 V over
-       the five corners
+     - duty bench at the 1 mApp mean: sink 464 to 465 uA, integrator output 0.53 to 1.06 V over the
+       five corners
      - met
    * - R3
-     - startup 77 to 135 us; startup_ms 0 to 3.5 us after the ramp ends
+     - startup 76.8 to 137.4 us; startup_ms 0 to 3.8 us after the ramp ends
      - met
    * - R4
-     - noise 341.3 to 443.0 nA (ff_hot), integrated to exactly 5 GHz; the in-to-sw finger capacitors damp the loop's 3 GHz peak
-     - met
+     - noise 329.9 to 449.0 nA (ff_cold; 447.4 at ff_hot), integrated to exactly 5 GHz; the in-to-
+       sw finger capacitors (15 fF) damp the loop's 3 GHz peak
+     - met, with 1.0 nA to spare
    * - R5
-     - bw 2.74 GHz and bw_1g9 1.54 GHz at ss_hot
+     - bw 2.56 GHz and bw_1g9 1.42 GHz at ss_hot
      - met
    * - R6
-     - tia_stability 57.6 deg worst (ff_hot, worst crossing); the three-crossing test passes
+     - tia_stability 65.8 deg worst (ff_cold, worst crossing); the three-crossing test passes
      - met
    * - R7
-     - vce 1.41 to 1.498 V; worst at ff_hot (the cml's off side) and ff_cold (the tia's cascode)
-     - met, with under 3 mV to spare
+     - vce 1.418 to 1.467 V; worst at ss_hot (the sym pair, dark start, 1.9 Gb/s range) and 1.450 V
+       at ff_cold (the cml's off side)
+     - met
    * - R8
-     - duty 39.3 % at ss_cold; x_room 0.051 V at ss_cold
-     - open (pending, three recorded attempts each)
+     - duty 52.5 % at ss_cold; x_room 0.201 V at ss_cold (0.37 to 0.65 V elsewhere)
+     - met (the dark-side catcher, R16)
    * - R9
-     - duty 44.8 % at tt, 41.8 % at ss_hot, 46.8 % at ff_hot, 47.2 % at ff_cold
-     - open at four corners (pending)
+     - duty 51.6 % at tt, 50.5 % at ss_hot, 52.5 % at ss_cold, 50.3 % at ff_hot, 52.0 % at ff_cold
+     - met
    * - R10
-     - zt 76.5 dBohm at ff_hot, 79.2 at ff_cold
+     - zt 76.4 dBohm at ff_hot, 79.2 at ff_cold
      - met
    * - R11
-     - vce and vce_dark_start at most 1.498 V over the 40 us acquisition records
+     - vce and vce_dark_start at most 1.467 V over the 40 us acquisition records
      - met (follower on a stiff 1.5 V rail, doc/failures.md)
    * - R12
-     - no AGC; headroom records from the dark cover the acquisition; bw_1g9 1.54 GHz at ss_hot
+     - no AGC; headroom records from the dark cover the acquisition; bw_1g9 1.42 GHz at ss_hot
      - met
    * - R13
-     - tia_stability 57.6 deg (dark and 500 uA), tia_stability_mid 58.3 deg (250 uA), both ranges
+     - tia_stability 65.8 deg (dark and 500 uA), tia_stability_mid 66.9 deg (250 uA), both ranges
      - met
    * - R14
-     - vce at ff_hot 1.498 V (the cml's xqa2); duty at ss_cold 39.3 %; the sym common-mode loop
-       rails at ss_cold
-     - vce met; duty and symcm_stability at ss_cold open (pending)
+     - vce at ff_hot 1.443 V (the sym pair); duty at ss_cold 52.5 %; the sym loop regulates at
+       every corner (R18)
+     - met
    * - R15
      - clamps as Nx 1 units with m; LVS of the core matches (signoff/core.toml), and every row runs
        on the extracted core
      - met
+   * - R16
+     - the catcher was taken over the Rf shunt (doc/failures.md, Dark side at overload); on the
+       duty record out - in on '0' bits reaches 0.29 V (ss_cold) to 0.36 V (ss_hot, ff_hot), D2
+       carries under 0.01 uA at the operating point and 0.6 uA (ss_cold) to 92 uA (ff_hot) on
+       single '0' bits
+     - duty and x_room met; D2 under 1 uA on '0' bits at the cold corners only
+   * - R17
+     - the catcher leaks under 0.2 uA in the dark at 85 C; zt at ss_hot 79.23 dBohm; tia_stability
+       65.8 deg and tia_stability_mid 66.9 deg; noise 447.4 nA at ff_hot
+     - met
+   * - R18
+     - symcm_stability 72.9 to 88.8 deg and symcm_stability_mid 72.9 to 88.8 deg at the five
+       corners; the sym pair's largest VCE 1.418 V at ss_cold (named by the headroom bench) and
+       1.467 V at ss_hot
+     - met; at ss_hot the sym pair exceeds the plan's 1.45 V aim (the row's limit is 1.5 V)
+   * - R19
+     - the clean-clone CI run's CPU time is in the README
+     - see the README
+   * - R20
+     - the cml, dcloop and bias are not drawn yet
+     - not built yet
+   * - R21
+     - no limiting amplifier or loss-of-signal detector yet
+     - not built yet
+   * - R22
+     - as R21
+     - not built yet
+   * - R23
+     - as R21
+     - not built yet
+   * - R24
+     - as R21
+     - not built yet
+   * - R25
+     - no loss-of-signal logic yet
+     - not built yet
    * - C1
      - startup and startup_ms settle against the dark operating point
      - met
    * - C2
-     - vce_dark_start 1.498 V worst
+     - vce_dark_start 1.467 V worst
      - met
    * - C3
      - ``tests/test_duty.py`` passes

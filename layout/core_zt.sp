@@ -5,7 +5,7 @@ Itarix core: differential transimpedance of the drawn core
 * --- supplies and bias
 Vdd   vdd 0 DC {vdd}
 Vcas  vcas 0 DC 1.8
-Vef   vcc_ef 0 DC 1.75
+Vef   vcc_ef 0 DC 1.5                ; the chip's regulated follower rail
 Itia  vdd ibn_tia 100u
 Idum  vdd ibn_dum 100u
 Isym  vdd ibn_sym 100u
@@ -19,6 +19,10 @@ Cp    sp 0 100f
 Cn    sn 0 100f
 
 Xdut in in_d sp sn vcas vcc_ef ibn_tia ibn_dum ibn_sym rate rate_b vdd 0 core
+
+* Start the operating point near the inputs' dark level: without it the op did not converge at
+* ff_cold, and from 0.75 V it did not converge at ss_hot.
+.nodeset v(in)=0.78 v(in_d)=0.78
 
 .control
 op

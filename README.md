@@ -66,43 +66,52 @@ its source.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
-| transimpedance, 3.5 Gb/s (zt) | >= 74 dBohm | 76.5 dBohm | ff_hot | met (79.1 at tt) |
-| -3 dB bandwidth, 3.5 Gb/s (bw) | >= 2.5 GHz | 2.74 GHz | ss_hot | met (4.04 at tt) |
-| transimpedance, 1.9 Gb/s (zt_1g9) | >= 80 dBohm | 85.0 dBohm | ff_hot | met |
-| -3 dB bandwidth, 1.9 Gb/s (bw_1g9) | >= 1.4 GHz | 1.54 GHz | ss_hot | met |
-| input-referred noise, 1 MHz to 5 GHz (noise) | <= 450 nA | 443.0 nA | ff_hot | met (390.6 at tt) |
-| noise, stretch (noise_stretch) | <= 350 nA | 443.0 nA | ff_hot | missed (stretch, gates nothing) |
-| eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 120 mV | ff_hot | met (162 at tt) |
+| transimpedance, 3.5 Gb/s (zt) | >= 74 dBohm | 76.4 dBohm | ff_hot | met (79.1 at tt) |
+| -3 dB bandwidth, 3.5 Gb/s (bw) | >= 2.5 GHz | 2.56 GHz | ss_hot | met (3.74 at tt) |
+| transimpedance, 1.9 Gb/s (zt_1g9) | >= 80 dBohm | 84.9 dBohm | ff_hot | met |
+| -3 dB bandwidth, 1.9 Gb/s (bw_1g9) | >= 1.4 GHz | 1.42 GHz | ss_hot | met |
+| input-referred noise, 1 MHz to 5 GHz (noise) | <= 450 nA | 449.0 nA | ff_cold | met (447.4 at ff_hot, 391.5 at tt) |
+| noise, stretch (noise_stretch) | <= 350 nA | 449.0 nA | ff_cold | missed (stretch, gates nothing) |
+| eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 120 mV | ff_hot | met (163 at tt) |
 | bit errors at the eye centre (function_tt, function) | 0 | 0 | all | met |
-| duty cycle at 1 mApp (duty) | 47 to 53 % | 39.3 % | ss_cold | missed at tt (44.8), ss_hot (41.8), ss_cold and ff_hot (46.8); 47.2 at ff_cold |
-| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.76 / +0.80 mV | tt | met |
-| supply power (power) | <= 80 mW | 74.8 mW | tt | met |
-| DC-loop low corner (dc_loop_corner) | <= 200 kHz | 88.5 kHz | ff_cold | met |
-| largest npn collector-emitter voltage (vce) | <= 1.5 V | 1.498 V | ff_hot | met (the cml's off side; 1.497 V at ff_cold, the tia's cascode) |
-| tia loop phase margin, dark and 500 uA, every crossing (tia_stability) | >= 45 deg | 57.6 deg | ff_hot | met |
+| duty cycle at 1 mApp (duty) | 47 to 53 % | 52.5 % | ss_cold | met (50.3 to 52.5 % over the five corners, 51.6 at tt) |
+| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.68 / +0.75 mV | tt | met |
+| supply power (power) | <= 80 mW | 74.2 mW | tt | met |
+| DC-loop low corner (dc_loop_corner) | <= 200 kHz | 88.3 kHz | ff_cold | met |
+| largest npn collector-emitter voltage (vce) | <= 1.5 V | 1.467 V | ss_hot | met (the sym pair; 1.450 V at ff_cold, the cml's off side) |
+| tia loop phase margin, dark and 500 uA, every crossing (tia_stability) | >= 45 deg | 65.8 deg | ff_cold | met |
 | DC-loop phase margin (loop_stability) | >= 45 deg | 64.4 deg | ff_hot | met |
-| start-up settling from a 1 us ramp (startup) | <= 500 us | 135 us | ss_hot | met |
-| model against transistors, 10 MHz to the bandwidth (model_zt) | <= 1 dB | 0.22 dB | ff_cold | met (a fit residual: the fit includes this band) |
-| sensitivity at BER 1e-12, PRBS15, from the model (sensitivity) | <= 6 uApp | 6.47 uApp | ff_hot | missed (stretch, gates nothing; 5.66 at tt) |
-| own: the model's eye on PRBS15 at 20 uApp (eye_prbs15) | >= 70 mV | 128.6 mV | ff_hot | met (170.6 at tt) |
-| own: VCE from the dark start, through the acquisition (vce_dark_start) | <= 1.5 V | 1.498 V | ff_hot | met |
-| own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.051 V | ss_cold | missed (pending) |
-| own: start-up settling after a 1 ms ramp (startup_ms) | <= 500 us | 3.5 us | ss_hot | met |
+| start-up settling from a 1 us ramp (startup) | <= 500 us | 137 us | ss_hot | met |
+| model against transistors, 10 MHz to the bandwidth (model_zt) | <= 1 dB | 0.26 dB | ff_cold | met (a fit residual: the fit includes this band) |
+| sensitivity at BER 1e-12, PRBS15, from the model (sensitivity) | <= 6 uApp | 6.60 uApp | ff_cold | missed (stretch, gates nothing; 5.64 at tt) |
+| own: the model's eye on PRBS15 at 20 uApp (eye_prbs15) | >= 70 mV | 127.7 mV | ff_hot | met (170.7 at tt) |
+| own: VCE from the dark start, through the acquisition (vce_dark_start) | <= 1.5 V | 1.467 V | ss_hot | met |
+| own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.201 V | ss_cold | met |
+| own: start-up settling after a 1 ms ramp (startup_ms) | <= 500 us | 3.8 us | ss_hot | met |
 | own: vcc_ef regulator margin (reg_stability) | >= 45 deg | 53.2 deg | ff_cold | met |
 | own: bandgap amplifier margin (bg_stability) | >= 45 deg | 88.2 deg | ff_cold | met |
-| own: tia loop margin at a 250 uA mean (tia_stability_mid) | >= 45 deg | 58.3 deg | ff_hot | met |
-| own: sym common-mode loop margin (symcm_stability, _mid) | >= 45 deg | 63.5 deg | ff_cold | no figure at ss_cold, where the loop rails (pending) |
+| own: tia loop margin at a 250 uA mean (tia_stability_mid) | >= 45 deg | 66.9 deg | ff_cold | met |
+| own: sym common-mode loop margin (symcm_stability) | >= 45 deg | 72.9 deg | tt | met at all five corners |
+| own: the same at a 250 uA mean (symcm_stability_mid) | >= 45 deg | 72.9 deg | tt | met at all five corners |
+
+The duty and headroom benches also print the tia's out - in on '0' and '1' bits and the dark-side
+clamp D2's current (R16). On the duty record, sampled at the tia's own eye centre, out - in on
+'0' bits reaches 0.29 V at ss_cold and 0.36 V at ss_hot and ff_hot, and on '1' bits -0.48 to
+-0.52 V. D2 carries under 0.01 uA at the operating point at every corner. On '0' bits it carries
+up to 0.6 uA at ss_cold, 2.0 uA at ff_cold, 33 uA at tt and 70 to 92 uA at the hot corners, where
+the catcher's knee is softest, so the review's aim of under 1 uA holds at the cold corners only.
 
 The drawn core, from `signoff run signoff/core.toml` in the same tree: DRC 0 errors with the kit's
 KLayout deck (density and antenna rules not run), LVS match (101 devices), area 0.192 mm2, the
 core's own row core_zt 68.5 dBohm worst (ff_cold, at least 65), and the planted layout fault
-caught by LVS. doc/layout.md has the details. Of the three planted circuit faults in the cml, the
-tenfold degeneration is caught by zt; the back-terminations drawn ten times too wide move the
-fitted model's transimpedance (79.1 to 64.2 dBohm at tt) and its PRBS15 eye (170.6 to 31.1 mV at
-tt), which the project's own row eye_prbs15 catches at every corner; the tenfold smaller tail leaves the ac bench
-without an operating point at ss_hot and is listed as a miss in `signoff/pending`. The model
-follows any slip whose response it can describe, so model_zt does not catch such a fault
-(doc/failures.md, Planted fault of the model).
+caught by LVS. doc/layout.md has the details.
+
+Of the three planted circuit faults in the cml, all are caught. The tenfold degeneration is caught by
+zt (73.0 dBohm at ff_hot); the tenfold smaller tail by zt at every corner (59.9 to 66.4 dBohm); the
+back-terminations drawn ten times too wide move the fitted model's transimpedance (79.1 to 64.2
+dBohm at tt) and its PRBS15 eye (170.7 to 31.0 mV at tt, 22.4 mV at ff_hot), which the project's
+own row eye_prbs15 catches at every corner. The model follows any slip whose response it can
+describe, so model_zt does not catch such a fault (doc/failures.md, Planted fault of the model).
 
 The eye at typical (from `make`) and the transimpedance at typical in both ranges and at three
 input means (from `make plots`), both on the extracted core of the commit that carries them. The
@@ -168,8 +177,9 @@ Each departure from the architecture plan that a simulation forced (doc/failures
 | `make records` | the model's duty cycle and eye from 5 uApp to 1 mApp on PRBS15 and its BER bathtub at 20 uApp, doc/model_records.md | no |
 | `make datasheet` | the datasheet's plots (doc/ds_*.png) from the last sign-off run and doc/model_records.csv | no |
 
-`.ci/run` installs what it uses, prints `signoff/pending`, runs `make test` and fails when
-sign-off ends SIGNOFF FAIL.
+`.ci/run` installs what it uses (the Python packages at the versions pinned in
+`requirements.txt`), prints `signoff/pending`, runs `make test`, prints the CPU time it used, and
+fails when sign-off ends SIGNOFF FAIL.
 
 ## Tools
 
@@ -182,30 +192,32 @@ sign-off ends SIGNOFF FAIL.
 - KLayout with the kit's PCells, DRC and LVS decks, and Magic for the wiring capacitance
   (`layout/`).
 - Python 3 with numpy, scipy, matplotlib and pytest (`itarix/`: raw reader, eye, duty cycle, offset,
-  loop margins, settling, worst-of-lanes, plots, the model's fits, BER and sensitivity).
+  loop margins, settling, worst-of-lanes, plots, the model's fits, BER and sensitivity, clamp
+  current). The model's fits use MINPACK's Levenberg-Marquardt through scipy, which calls no BLAS,
+  so they give the same result under any OpenBLAS kernel.
 - OpenVAF, which compiles the Verilog-A model (`make model`, build/itarix.osdi), loaded by every
   simulation of `signoff/itarix.toml`.
 
 ## Pending
 
 `signoff/pending` lists every row not met and every part not built yet, each with its reason; CI
-prints it. Now: duty (missed at four corners on the extracted core) and the project's own row
-x_room at ss_cold, each with three recorded attempts; the sym common-mode loop's margin at ss_cold
-(railed, so no figure); the cml tail fault, which the zt row cannot judge at ss_hot; and the two
-stretch rows, noise and sensitivity, which are missed and gate nothing. Every part of the
-specification is built.
+prints it. Now: the two stretch rows, noise and sensitivity, which are missed and gate nothing,
+and the specification's later work, which is not built yet: the limiting post-amplifier (`la`)
+and the loss-of-signal detector (`los`), with its counter logic (`los_logic`) and that logic's
+planted fault (`los_logic_fault`). Every locked row is met at the five corners.
 
 ## Documents
 
 - `doc/datasheet.md`: the datasheet, with its plots from `make datasheet`.
 - `doc/results.md`: every figure per corner, generated by `doc/results.py` from the CI run.
 - `doc/model_records.md`: the model's long records (`make records`), generated by `benches/records.py`.
-- `doc/design_review.rst`: the review table, findings R1 to R15 and cases C1 to C3, each with what covers it.
+- `doc/design_review.rst`: the review table, findings R1 to R25 and cases C1 to C3, each with what covers it.
 - `doc/failures.md`: each design failure met, its cause and its fix, with every recorded attempt.
 - `doc/layout.md`: the drawn core, its matching, DRC, LVS and extraction.
-- `doc/crossed_corners.md` and `doc/mismatch.md`: the runs outside CI (the crossed corners on the
-  extracted core in section 5; the mismatch at ss_hot and ff_cold last ran on the schematic).
+- `doc/crossed_corners.md` and `doc/mismatch.md`: the runs outside CI, the eight crossed corners
+  and the mismatch at ss_hot and ff_cold, both on the extracted core.
 - Simulation settings that bear on figures: every bench runs with `.option gmin=1e-15` (the kit's
   Schottky model makes flicker noise from ngspice's default gmin leakage), `rshunt=5e10` and
   `abstol=1e-11` (operating-point convergence, every bench alike, set in `signoff/itarix.toml` and
-  `signoff/core.toml`), and the tia's X floor npn with `selft=0`; see doc/failures.md.
+  `signoff/core.toml`), and the tia's X floor npn with `selft=0`; the startup bench holds its
+  step to 25 ns; see doc/failures.md.

@@ -14,8 +14,11 @@ The photocurrent enters a shunt-feedback transimpedance stage (tia). A matched d
 (sym) turns the two stage outputs into a differential signal for the CML output buffer with its
 50 ohm back-terminations. A DC-control loop, a MOS gm-C integrator on a 40 pF cap_cmim, senses the
 buffer outputs. It pulls the mean photocurrent from the signal input and trims the dummy input in
-either direction in the dark, so the operating point holds from the dark up to a 1 mApp input. A
-bias block mirrors the 100 uA bias current to every tail and makes the cascode and follower rails.
+either direction in the dark, so the operating point holds from the dark up to a 1 mApp input.
+On '0' bits at a large mean, a dark-side catcher in the tia (an npn follower from the tia's
+collector node less about 0.3 V into `in`) carries the sink's current, so the input transistor
+stays on and the duty cycle holds. A bias block mirrors the 100 uA bias current to every tail and
+makes the cascode and follower rails.
 
 The block diagram shows the signal path and the DC-control loop.
 
@@ -182,10 +185,8 @@ crossing, in both ranges, in the run of section 4. The margins are listed below.
 | sym common-mode loop (deg) | dark and 500 uA mean                        | 63.5 (ff_cold) | 70.7 | 88.2 (ss_hot)  | at least 45 | symcm_stability     |
 | sym common-mode loop (deg) | 250 uA mean                                 | 64.0 (ff_cold) | 70.8 | 88.3 (ss_hot)  | at least 45 | symcm_stability_mid |
 
-The sym common-mode loop rails at ss_cold in every case, because its collectors cannot reach their
-level below vdd there, so it has no unity crossing to judge and the run gives both of its rows no
-figure. At ss_hot it also rails in the dark in both ranges (loop gain at most -39.8 dB), and its
-figure there comes from the 500 uA cases. Its figures above were read from the stab bench's logs.
+The sym common-mode loop regulates at every corner, in the dark and at 250 and 500 uA means, and
+every case of its rows has a unity crossing to judge.
 
 Start-up is timed in the dark from a supply ramp until outp - outn stays within 1 mV of its dark
 operating point. The slower of the two ranges is given below.

@@ -617,3 +617,10 @@ With the catcher, the startup bench's 1.9 Gb/s record at ff_cold stopped on 'tim
 11.9 us, at the X floor npn (xtia_xqfl), with the record's largest step at 50 ns; at 40 ns it
 stopped at the same time. With the largest step at 25 ns it ran through: settle 76.8 us at ff_cold.
 The bench now holds the step to 25 ns at every corner, which costs CPU time.
+
+### Core alone: operating point at ff_cold and ss_hot
+With the catcher, the core's own bench (layout/core_zt.sp, ideal bias) found no operating point at
+ff_cold, and with a nodeset of 0.75 V on in and in_d none at ss_hot; from 0.70, 0.78 and 0.80 V it
+converged at tt, ss_hot and ff_cold to the same figures (70.34, 71.89 and 68.53 dBohm). The bench
+now sets 0.78 V, and its follower rail is 1.5 V, the chip's (it was 1.75 V, from before the
+headroom redesign).
