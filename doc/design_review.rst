@@ -224,7 +224,7 @@ cml, dcloop and bias.
      - tia_stability 65.8 deg worst (ff_cold, worst crossing); the three-crossing test passes
      - met
    * - R7
-     - vce 1.418 to 1.467 V; worst at ss_hot (the sym pair, dark start, 1.9 Gb/s range) and 1.450 V
+     - vce 1.4175 to 1.467 V; worst at ss_hot (the sym pair, dark start, 1.9 Gb/s range) and 1.450 V
        at ff_cold (the cml's off side)
      - met
    * - R8
@@ -265,12 +265,13 @@ cml, dcloop and bias.
      - met
    * - R18
      - symcm_stability 72.9 to 88.8 deg and symcm_stability_mid 72.9 to 88.8 deg at the five
-       corners; the sym pair's largest VCE 1.418 V at ss_cold (named by the headroom bench) and
+       corners; the sym pair's largest VCE 1.4175 V at ss_cold (named by the headroom bench) and
        1.467 V at ss_hot
      - met; at ss_hot the sym pair exceeds the plan's 1.45 V aim (the row's limit is 1.5 V)
    * - R19
-     - the clean-clone CI run's CPU time is in the README
-     - see the README
+     - the clean-clone ``.ci/run`` of commit fcf80cc used 166.3 core-minutes (1741 s on 8 cores); the
+       long benches were not made cheaper yet, and the startup bench's 25 ns step added to them
+     - met, with 14 core-minutes to spare
    * - R20
      - the cml, dcloop and bias are not drawn yet
      - not built yet

@@ -33,14 +33,20 @@ def sample(t, v, instants):
     return np.interp(instants, t, v)
 
 
-def measure(t, v, bits, ui, start, skip, count, max_latency=3):
-    """Judge bits[skip:skip+count]; bit k enters at start + k*ui. Delays up to max_latency UI are tried."""
+def _analysed(t, v, bits, skip, count):
+    """The record as arrays, and which of bits[skip:skip+count] are '1'."""
     t, v, bits = np.asarray(t, float), np.asarray(v, float), np.asarray(bits)
     if skip + count > len(bits):
         raise EyeError(f"{skip + count} bits asked of a {len(bits)}-bit pattern")
     sent = bits[skip:skip + count].astype(bool)
     if sent.all() or not sent.any():
         raise EyeError("the analysed bits hold only one level")
+    return t, v, sent
+
+
+def measure(t, v, bits, ui, start, skip, count, max_latency=3):
+    """Judge bits[skip:skip+count]; bit k enters at start + k*ui. Delays up to max_latency UI are tried."""
+    t, v, sent = _analysed(t, v, bits, skip, count)
     k = np.arange(skip, skip + count)
     best = None
     for step in range(max_latency * STEPS_PER_UI):
@@ -57,11 +63,6 @@ def measure(t, v, bits, ui, start, skip, count, max_latency=3):
 def levels(t, v, bits, ui, start, skip, count, delay):
     """(samples of the sent '0' bits, samples of the sent '1' bits) of bits[skip:skip+count], each
     taken `delay` after the bit enters at start + k*ui."""
-    t, v, bits = np.asarray(t, float), np.asarray(v, float), np.asarray(bits)
-    if skip + count > len(bits):
-        raise EyeError(f"{skip + count} bits asked of a {len(bits)}-bit pattern")
-    sent = bits[skip:skip + count].astype(bool)
-    if sent.all() or not sent.any():
-        raise EyeError("the analysed bits hold only one level")
+    t, v, sent = _analysed(t, v, bits, skip, count)
     s = sample(t, v, start + np.arange(skip, skip + count) * ui + delay)
     return s[~sent], s[sent]

@@ -119,8 +119,12 @@ datasheet's plots (`make datasheet`) are in doc/datasheet.md.
 
 ![eye](doc/eye.png) ![transimpedance](doc/zt.png)
 
-Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. `.ci/run` on a clean clone of commit 5734476 took
-1019 s on 8 cores and gave the figures above exactly.
+Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. `.ci/run` on a clean clone of commit fcf80cc, with
+an empty HOME, took 1741 s on 8 cores (with `make corners` running beside it for part of the time),
+used 166.3 core-minutes of CPU time, ended SIGNOFF PASS for both configurations, and gave the
+figures above exactly. pytest passes with OPENBLAS_CORETYPE set to Haswell, SkylakeX and
+Sandybridge in turn, and the model bench at tt prints identical figures under the three (model_zt
+0.124159 dB); CI sets no kernel.
 
 ## Where the circuit departs from the plan
 

@@ -55,12 +55,12 @@ doc/datasheet.py from the model bench's transistor operating points in the run o
 
 | pin   | direction      | level in the dark                            | function                                                                             |
 |-------|----------------|----------------------------------------------|--------------------------------------------------------------------------------------|
-| in    | input, current | 0.802 V (0.744 to 0.864 V)                   | photodiode anode, into which the photocurrent flows. The signal sink takes its mean. |
-| outp  | output         | vdd - 0.249 V (vdd - 0.228 to vdd - 0.268 V) | differential output, 50 ohm back-terminated to vdd. outp - outn rises with light.    |
+| in    | input, current | 0.800 V (0.742 to 0.862 V)                   | photodiode anode, into which the photocurrent flows. The signal sink takes its mean. |
+| outp  | output         | vdd - 0.248 V (vdd - 0.229 to vdd - 0.267 V) | differential output, 50 ohm back-terminated to vdd. outp - outn rises with light.    |
 | outn  | output         | as outp                                      | complementary output                                                                 |
 | ibias | input, current | 1.051 V (0.991 to 1.111 V)                   | 100 uA bias current into a diode-connected hv nmos, mirrored to every tail           |
 | rate  | input, static  | vdd or gnd                                   | vdd selects the 3.5 Gb/s range, gnd the 1.9 Gb/s range                               |
-| vdd   | supply         | 2.375 to 2.625 V                             | 29.9 mA (28.8 to 30.9 mA) in the dark                                                |
+| vdd   | supply         | 2.375 to 2.625 V                             | 29.7 mA (28.6 to 30.7 mA) in the dark                                                |
 | gnd   | ground         | 0 V                                          | ground and substrate                                                                 |
 
 At a 2.5 V supply the vdd pin sits at 2.477 V and the outputs at 2.228 V.
@@ -105,16 +105,16 @@ The 3.5 Gb/s range (rate at vdd) is the main one. Its figures are listed below.
 
 | parameter                        | condition                               | min            | typ   | max             | limit                       | source           | row                   |
 |----------------------------------|-----------------------------------------|----------------|-------|-----------------|-----------------------------|------------------|-----------------------|
-| transimpedance (dBohm)           | dark, at 100 MHz                        | 76.5 (ff_hot)  | 79.1  | 81.4 (ss_cold)  | at least 74                 | extracted        | zt                    |
-| -3 dB bandwidth (GHz)            | dark                                    | 2.74 (ss_hot)  | 4.04  | 6.81 (ff_cold)  | at least 2.5                | extracted        | bw                    |
-| input-referred noise (nA rms)    | dark, 1 MHz to 5 GHz                    | 341.3 (ss_hot) | 390.6 | 443.0 (ff_hot)  | at most 450 (stretch 350)   | extracted        | noise, noise_stretch  |
-| vertical eye opening (mV)        | PRBS7 at 20 uApp                        | 119.7 (ff_hot) | 162.2 | 209.2 (ss_cold) | at least 70                 | extracted        | eye                   |
+| transimpedance (dBohm)           | dark, at 100 MHz                        | 76.4 (ff_hot)  | 79.1  | 81.4 (ss_cold)  | at least 74                 | extracted        | zt                    |
+| -3 dB bandwidth (GHz)            | dark                                    | 2.56 (ss_hot)  | 3.74  | 6.03 (ff_cold)  | at least 2.5                | extracted        | bw                    |
+| input-referred noise (nA rms)    | dark, 1 MHz to 5 GHz                    | 329.9 (ss_hot) | 391.5 | 449.0 (ff_cold) | at most 450 (stretch 350)   | extracted        | noise, noise_stretch  |
+| vertical eye opening (mV)        | PRBS7 at 20 uApp                        | 119.8 (ff_hot) | 163.3 | 210.5 (ss_cold) | at least 70                 | extracted        | eye                   |
 | bit errors at the eye centre     | PRBS7 at 20 uApp, 254 bits              | 0              | 0     | 0               | 0                           | extracted        | function_tt, function |
-| duty cycle (%)                   | PRBS7 at 1 mApp                         | 39.3 (ss_cold) | 44.8  | 47.2 (ff_cold)  | 47 to 53, missed            | extracted        | duty                  |
-| vertical eye opening (mV)        | PRBS7 at 1 mApp                         | 462.9 (ff_hot) | 492.3 | 512.1 (ss_cold) | none                        | extracted        | duty bench, eye_1m_mv |
-| vertical eye opening (mV)        | PRBS15 at 20 uApp, 32767 bits           | 128.6 (ff_hot) | 170.6 | 215.9 (ss_cold) | at least 70 (own row)       | model            | eye_prbs15            |
-| sensitivity for BER 1e-12 (uApp) | PRBS15, Q of 7.03                       | 4.82 (ss_hot)  | 5.66  | 6.47 (ff_hot)   | at most 6 (stretch), missed | model            | sensitivity           |
-| model against transistors (dB)   | transimpedance, 10 MHz to the bandwidth | 0.05 (tt)      | 0.05  | 0.22 (ff_cold)  | at most 1                   | model, extracted | model_zt              |
+| duty cycle (%)                   | PRBS7 at 1 mApp                         | 50.3 (ff_hot)  | 51.6  | 52.5 (ss_cold)  | 47 to 53                    | extracted        | duty                  |
+| vertical eye opening (mV)        | PRBS7 at 1 mApp                         | 464.7 (ff_hot) | 490.6 | 510.6 (ss_cold) | none                        | extracted        | duty bench, eye_1m_mv |
+| vertical eye opening (mV)        | PRBS15 at 20 uApp, 32767 bits           | 127.7 (ff_hot) | 170.7 | 216.1 (ss_cold) | at least 70 (own row)       | model            | eye_prbs15            |
+| sensitivity for BER 1e-12 (uApp) | PRBS15, Q of 7.03                       | 4.67 (ss_hot)  | 5.64  | 6.60 (ff_cold)  | at most 6 (stretch), missed | model            | sensitivity           |
+| model against transistors (dB)   | transimpedance, 10 MHz to the bandwidth | 0.12 (ff_hot)  | 0.12  | 0.26 (ff_cold)  | at most 1                   | model, extracted | model_zt              |
 
 The noise figure is the .noise output noise integrated from 1 MHz to 5 GHz over the transimpedance
 at 100 MHz. Eye, bit errors and duty cycle on transistors are judged on 254 bits after 20 settling
@@ -131,8 +131,8 @@ cycle were not simulated in this range.
 
 | parameter              | condition        | min           | typ  | max            | limit        | source    | row    |
 |------------------------|------------------|---------------|------|----------------|--------------|-----------|--------|
-| transimpedance (dBohm) | dark, at 100 MHz | 85.0 (ff_hot) | 87.8 | 90.0 (ss_cold) | at least 80  | extracted | zt_1g9 |
-| -3 dB bandwidth (GHz)  | dark             | 1.54 (ss_hot) | 2.30 | 3.63 (ff_cold) | at least 1.4 | extracted | bw_1g9 |
+| transimpedance (dBohm) | dark, at 100 MHz | 84.9 (ff_hot) | 87.7 | 90.0 (ss_cold) | at least 80  | extracted | zt_1g9 |
+| -3 dB bandwidth (GHz)  | dark             | 1.42 (ss_hot) | 2.12 | 3.36 (ff_cold) | at least 1.4 | extracted | bw_1g9 |
 
 ### 4.3 Both ranges
 
@@ -141,15 +141,16 @@ the worse of the cases it covers.
 
 | parameter                                     | condition                                                | min             | typ   | max            | limit                | source    | row                      |
 |-----------------------------------------------|----------------------------------------------------------|-----------------|-------|----------------|----------------------|-----------|--------------------------|
-| supply power (mW)                             | dark transient                                           |                 | 74.8  |                | at most 80, at tt    | extracted | power                    |
-| supply current (mA)                           | dark operating point                                     | 28.8 (ss_cold)  | 29.9  | 30.9 (ff_hot)  | none                 | extracted | read by doc/datasheet.py |
-| DC loop low-frequency corner, highest (kHz)   | every mean, both ranges                                  | 34.9 (ss_hot)   | 53.2  | 88.5 (ff_cold) | at most 200          | extracted | dc_loop_corner           |
-| DC loop low-frequency corner, dark (kHz)      | lower of the two ranges                                  | 5.15 (ss_hot)   | 7.87  | 14.2 (ff_cold) | none                 | extracted | ac bench, f_low_dark_khz |
-| largest npn13G2 collector-emitter voltage (V) | dark, and 1 mApp records from the dark and from the mean | 1.409 (ss_cold) | 1.436 | 1.498 (ff_hot) | at most 1.5          | extracted | vce, vce_dark_start      |
-| room from vdd to the tia collector node (V)   | 1 mApp records                                           | 0.051 (ss_cold) | 0.172 | 0.400 (ff_hot) | at least 0.1, missed | extracted | x_room                   |
+| supply power (mW)                             | dark transient                                           |                 | 74.2  |                | at most 80, at tt    | extracted | power                    |
+| supply current (mA)                           | dark operating point                                     | 28.6 (ss_cold)  | 29.7  | 30.7 (ff_hot)  | none                 | extracted | read by doc/datasheet.py |
+| DC loop low-frequency corner, highest (kHz)   | every mean, both ranges                                  | 35.0 (ss_hot)   | 53.2  | 88.3 (ff_cold) | at most 200          | extracted | dc_loop_corner           |
+| DC loop low-frequency corner, dark (kHz)      | lower of the two ranges                                  | 5.22 (ff_hot)   | 7.95  | 14.3 (ff_cold) | none                 | extracted | ac bench, f_low_dark_khz |
+| largest npn13G2 collector-emitter voltage (V) | dark, and 1 mApp records from the dark and from the mean | 1.4175 (ss_cold) | 1.432 | 1.467 (ss_hot) | at most 1.5          | extracted | vce, vce_dark_start      |
+| room from vdd to the tia collector node (V)   | 1 mApp records                                           | 0.201 (ss_cold) | 0.406 | 0.649 (ff_hot) | at least 0.1         | extracted | x_room                   |
 
 At every corner the highest low-frequency corner occurs at a 500 uA mean in the 1.9 Gb/s range. The
-room row is the project's own, and it is missed at ss_cold only.
+room row is the project's own. At 1 mApp the catcher holds the tia's out - in on '0' bits at
+0.29 V (ss_cold) to 0.36 V (ss_hot, ff_hot), against -0.48 to -0.52 V on '1' bits.
 
 ## 5. Offset and mismatch
 
@@ -159,16 +160,16 @@ doc/datasheet.py from each sample's log, and their bounds equal those of the run
 
 | figure                    | value                |
 |---------------------------|----------------------|
-| mean                      | +0.021 mV            |
-| 3 sigma (sample)          | 0.779 mV             |
-| mean - 3 sigma            | -0.759 mV            |
-| mean + 3 sigma            | +0.800 mV            |
-| least and greatest sample | -0.425 and +0.675 mV |
+| mean                      | +0.034 mV            |
+| 3 sigma (sample)          | 0.713 mV             |
+| mean - 3 sigma            | -0.679 mV            |
+| mean + 3 sigma            | +0.747 mV            |
+| least and greatest sample | -0.390 and +0.468 mV |
 | limit, both bounds        | -1.5 to +1.5 mV      |
 
 doc/mismatch.md gives the same bench over the same 30 seeds at ss_hot and ff_cold (`make mismatch`).
-That is an older run on the schematic (commit 172fade), which gave -0.711 to +0.680 mV at ss_hot and
--0.677 to +0.703 mV at ff_cold. doc/mismatch.md holds no run of these corners on the extracted core.
+That run, on the extracted core of commit 21f121c, gave -0.693 to +0.724 mV at ss_hot and -0.676
+to +0.760 mV at ff_cold.
 
 ## 6. Stability and start-up
 
@@ -177,13 +178,13 @@ crossing, in both ranges, in the run of section 4. The margins are listed below.
 
 | loop                       | cases                                       | min            | typ  | max            | limit       | row                 |
 |----------------------------|---------------------------------------------|----------------|------|----------------|-------------|---------------------|
-| signal and dummy tia (deg) | dark and 500 uA mean                        | 57.6 (ff_hot)  | 60.1 | 68.4 (ss_hot)  | at least 45 | tia_stability       |
-| signal and dummy tia (deg) | 250 uA mean                                 | 58.3 (ff_hot)  | 60.9 | 68.5 (ss_hot)  | at least 45 | tia_stability_mid   |
-| DC-control loop (deg)      | 0, 10 and 500 uA mean                       | 64.4 (ff_hot)  | 66.1 | 69.4 (ss_cold) | at least 45 | loop_stability      |
+| signal and dummy tia (deg) | dark and 500 uA mean                        | 65.8 (ff_cold) | 70.3 | 73.0 (ss_hot)  | at least 45 | tia_stability       |
+| signal and dummy tia (deg) | 250 uA mean                                 | 66.9 (ff_cold) | 70.4 | 73.1 (ss_hot)  | at least 45 | tia_stability_mid   |
+| DC-control loop (deg)      | 0, 10 and 500 uA mean                       | 64.4 (ff_hot)  | 66.0 | 69.4 (ss_cold) | at least 45 | loop_stability      |
 | vcc_ef regulator (deg)     | in the chip, and alone at no load and 12 mA | 53.2 (ff_cold) | 55.1 | 57.0 (ss_hot)  | at least 45 | reg_stability       |
-| bandgap amplifier (deg)    | as the regulator                            | 88.2 (ff_cold) | 88.4 | 88.6 (ss_hot)  | at least 45 | bg_stability        |
-| sym common-mode loop (deg) | dark and 500 uA mean                        | 63.5 (ff_cold) | 70.7 | 88.2 (ss_hot)  | at least 45 | symcm_stability     |
-| sym common-mode loop (deg) | 250 uA mean                                 | 64.0 (ff_cold) | 70.8 | 88.3 (ss_hot)  | at least 45 | symcm_stability_mid |
+| bandgap amplifier (deg)    | as the regulator                            | 88.2 (ff_cold) | 88.3 | 88.6 (ss_hot)  | at least 45 | bg_stability        |
+| sym common-mode loop (deg) | dark and 500 uA mean                        | 72.9 (tt)      | 72.9 | 88.8 (ss_cold) | at least 45 | symcm_stability     |
+| sym common-mode loop (deg) | 250 uA mean                                 | 72.9 (tt)      | 72.9 | 88.8 (ss_cold) | at least 45 | symcm_stability_mid |
 
 The sym common-mode loop regulates at every corner, in the dark and at 250 and 500 uA means, and
 every case of its rows has a unity crossing to judge.
@@ -193,8 +194,8 @@ operating point. The slower of the two ranges is given below.
 
 | supply ramp                           | min                              | typ   | max            | limit       | row        |
 |---------------------------------------|----------------------------------|-------|----------------|-------------|------------|
-| 0 to vdd in 1 us, from its start (us) | 77.0 (ff_cold)                   | 105.0 | 134.7 (ss_hot) | at most 500 | startup    |
-| 0 to vdd in 1 ms, from its end (us)   | 0 (tt, ss_cold, ff_cold, ff_hot) | 0     | 3.5 (ss_hot)   | at most 500 | startup_ms |
+| 0 to vdd in 1 us, from its start (us) | 76.8 (ff_cold)                   | 105.6 | 137.4 (ss_hot) | at most 500 | startup    |
+| 0 to vdd in 1 ms, from its end (us)   | 0 (tt, ss_cold, ff_cold, ff_hot) | 0     | 3.8 (ss_hot)   | at most 500 | startup_ms |
 
 ## 7. Area
 
@@ -202,7 +203,7 @@ Only the core is drawn so far, as doc/layout.md describes. Its size is given bel
 
 | block                                                   | size                | area      |
 |---------------------------------------------------------|---------------------|-----------|
-| core: tia, dummy with its low pass, sym, substrate ring | 597.7 um x 319.9 um | 0.192 mm2 |
+| core: tia, dummy with its low pass, sym, substrate ring | 647.1 um x 323.1 um | 0.209 mm2 |
 | cml, dcloop, bias                                       | not drawn yet       | not known |
 
 The area of the whole IP is not known until the cml, dcloop and bias are drawn. The core passes the
@@ -212,22 +213,17 @@ kit's KLayout DRC deck (density and antenna rules not run) and LVS.
 
 ## 8. Rows not met
 
-The figures below are not met in this run. Each stands in signoff/pending with its reason, and
-doc/failures.md holds the recorded attempts.
+Every locked row is met at the five corners. The stretch rows below are not, and gate nothing. Each
+stands in signoff/pending with its reason.
 
-| figure                                  | result                                                                   | limit           | state                                     |
-|-----------------------------------------|--------------------------------------------------------------------------|-----------------|-------------------------------------------|
-| duty cycle at 1 mApp                    | 44.8 % (tt), 41.8 % (ss_hot), 39.3 % (ss_cold), 46.8 % (ff_hot)          | 47 to 53 %      | missed at four corners, 47.2 % at ff_cold |
-| room from vdd to the tia collector node | 0.051 V (ss_cold)                                                        | at least 0.1 V  | missed at ss_cold, project's own row      |
-| sym common-mode loop margin             | no figure at ss_cold                                                     | at least 45 deg | loop railed                               |
-| input-referred noise, stretch           | 390.6 nA (tt), 356.0 nA (ss_cold), 424.5 nA (ff_cold), 443.0 nA (ff_hot) | at most 350 nA  | missed at four corners, gates nothing     |
-| sensitivity, stretch (model)            | 6.24 uApp (ff_cold), 6.47 uApp (ff_hot)                                  | at most 6 uApp  | missed at two corners, gates nothing      |
+| figure                        | result                                                                   | limit          | state                                 |
+|-------------------------------|--------------------------------------------------------------------------|----------------|---------------------------------------|
+| input-referred noise, stretch | 391.5 nA (tt), 355.9 nA (ss_cold), 449.0 nA (ff_cold), 447.4 nA (ff_hot) | at most 350 nA | missed at four corners, gates nothing |
+| sensitivity, stretch (model)  | 6.60 uApp (ff_cold), 6.49 uApp (ff_hot)                                  | at most 6 uApp | missed at two corners, gates nothing  |
 
-The dark-side clamp sets both the duty cycle and the noise. Four clamp units gave 47.6 % duty at
-ss_hot but 460 nA of noise at ff_hot on the schematic, so the design keeps two. The room to vdd is
-lost in a run of six '0' bits of the 1.9 Gb/s acquisition record at ss_cold. There the two-unit
-dark-side clamp cannot carry the signal sink's mean current within about 0.43 V, so the input
-transistor turns off and the collector node rises to vdd.
+The noise row itself is met with little room: 449.0 nA at ff_cold against at most 450 nA. The
+dark-side catcher costs bandwidth at ss_hot and noise at the fast corners (doc/failures.md, Dark
+side at overload).
 
 ## 9. Integration
 
@@ -240,7 +236,7 @@ The points below follow from the testbenches. Conditions outside them were not s
   a static CMOS level on the same supply. It drives only MOS gates. A change of range while data is
   received was not simulated.
 - Supply. The IP contains 7.3 pF of decoupling between vdd and gnd. The testbenches feed it through
-  a 1 nH bond wire of 0.785 ohm from a stiff source, which drops 23 mV at the typical 29.9 mA. A
+  a 1 nH bond wire of 0.785 ohm from a stiff source, which drops 23 mV at the typical 29.7 mA. A
   shared or more inductive supply needs its own simulation.
 - Input. Connect the photodiode's anode to in through a bond wire of at most 1 nH, and hold its
   cathode at a low-impedance AC ground. In the dark, in sits at 0.74 to 0.86 V, so the cathode
@@ -268,15 +264,16 @@ one is compared.
 
 | figure                                             | min            | typ   | max             | source                   |
 |----------------------------------------------------|----------------|-------|-----------------|--------------------------|
-| transimpedance error, 10 MHz to the bandwidth (dB) | 0.05 (tt)      | 0.05  | 0.22 (ff_cold)  | model against extracted  |
-| input-referred noise, 1 MHz to 5 GHz (nA rms)      |                | 396.4 |                 | model (391.0 extracted)  |
-| eye at 20 uApp, PRBS15 (mV)                        | 128.6 (ff_hot) | 170.6 | 215.9 (ss_cold) | model                    |
-| sensitivity for BER 1e-12 (uApp)                   | 4.82 (ss_hot)  | 5.66  | 6.47 (ff_hot)   | model                    |
+| transimpedance error, 10 MHz to the bandwidth (dB) | 0.12 (ff_hot)  | 0.12  | 0.26 (ff_cold)  | model against extracted  |
+| input-referred noise, 1 MHz to 5 GHz (nA rms)      |                | 396.6 |                 | model (392.0 extracted)  |
+| eye at 20 uApp, PRBS15 (mV)                        | 127.7 (ff_hot) | 170.7 | 216.1 (ss_cold) | model                    |
+| sensitivity for BER 1e-12 (uApp)                   | 4.67 (ss_hot)  | 5.64  | 6.60 (ff_cold)  | model                    |
 
 The model leaves out the symmetry stage's slow gain step, the DC loop's dependence on the input
-mean, the tia's large-signal effects beyond the clamp (so its duty cycle at 1 mApp is 48.9 % at
-tt, against 44.8 % on transistors), the noise of the 1.9 Gb/s range, supply rejection and mismatch.
-Its long records (`make records`) are in doc/model_records.md, whose BER bathtub at 20 uApp is
+mean, the tia's large-signal effects beyond the clamp and the catcher (its duty cycle at 1 mApp
+was 48.9 % at tt in the records below, against 51.6 % on transistors), the noise of the 1.9 Gb/s range, supply rejection and mismatch.
+Its long records (`make records`, last run on the model fitted before the dark-side catcher and
+not run again since) are in doc/model_records.md, whose BER bathtub at 20 uApp is
 0.875 UI wide at BER 1e-12 on paper, with the model's 3.56 mV rms output noise.
 
 ## 11. Plots
@@ -295,15 +292,16 @@ The eye at 20 uApp at tt and at ff_hot, the corner with the smallest opening, is
 ![eye](ds_eye.png)
 
 The input-referred noise current density of the 3.5 Gb/s range at tt and ff_hot, from the model
-bench's transistor .noise run (100 kHz to 10 GHz), is shown below. At tt it is 5.5 pA/sqrt(Hz)
+bench's transistor .noise run (100 kHz to 10 GHz), is shown below. At tt it is 5.4 pA/sqrt(Hz)
 at 100 MHz and least, 4.2 pA/sqrt(Hz), near 560 MHz, and it rises below 100 MHz and above 1 GHz.
 
 ![noise density](ds_noise.png)
 
 The duty cycle and the vertical eye against input level, from the Verilog-A model fitted at tt on
-PRBS15 at 3.5 Gb/s (`make records`), are shown below with the transistors' duty row at 1 mApp. The
+PRBS15 at 3.5 Gb/s (`make records`, the same earlier fit), are shown below with the transistors'
+duty row at 1 mApp. The
 model carries no large-signal effect of the tia beyond its clamp, so its duty cycle (48.9 % at
-1 mApp) is not the chip's, which the transistors give (39.3 to 47.2 %).
+1 mApp) is not the chip's, which the transistors give (50.3 to 52.5 %).
 
 ![duty cycle against input level](ds_duty.png)
 

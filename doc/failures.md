@@ -445,6 +445,7 @@ Vbe 0.96 V, Q1's 0.86 V). Rf1 carries 160 uA at that drop, and the two-unit D2 c
 300 uA only at 0.56 V, so Q1 turns off and X rails for the rest of the run whatever the loop does.
 The third clamp unit gained 17 mV and cost 18 nA of noise at ff_hot, and Rf1 at 2.0 kohm gained
 12 mV, so no value change tried meets both rows. x_room stays missed at 0.058 V (ss_cold).
+Closed later by the dark-side catcher (Dark side at overload, below): x_room 0.201 V at ss_cold.
 The design is back on the loop values of the headroom redesign, whose x_room at ss_cold is
 0.057 V. Figures with attempt 1 (signoff sim, schematic, tt / ss_hot / ss_cold / ff_cold / ff_hot):
 x_room 0.213 / 0.172 / 0.058 / 0.267 / 0.406 V, vce and vce_dark_start 1.433 / 1.475 / 1.412 /

@@ -24,6 +24,7 @@ The regions are placed as follows.
 |---|---|---|
 | input pair | T, middle | Q1 of both stages, Nx 5 halves in A B B A, a grounded Nx 5 end dummy each side |
 | clamps | T, above Q1 | schottky_nbl1 D1 and D2 of both stages, A B then A B; the dummy's 250 fF input capacitor above them |
+| catchers | T, above the clamps and beyond the end dummies | each stage's catcher npn between the D1 and Q1 stubs, its base resistor and X-to-base finger capacitor above it, and its sink npn with the emitter resistor beyond the input pair's end dummy |
 | feedback | T, left | Rf1 and Rf2 of both stages, each cut into four rsil bars, A B A B on alternate rows; the range switches above them, and right of the switches the in-to-sw finger capacitors |
 | symmetry stage | T, right | the dummy's low pass resistor, followers, lift sources, the pair as a cross-quad with its four degeneration halves, loads, shunt, thermal RC, common-mode loop |
 | cascodes, followers | B, middle | Q3 Q2 of the signal stage, mirrored by Q2 Q3 of the dummy |
@@ -46,11 +47,15 @@ in the schematic. Multi-finger MOS join their sources and drains on Metal2 strap
 stub at every fourth finger, which keeps a device's source and drain stubs from running side by
 side across the channel.
 
-Each stage has a metal finger capacitor from in to sw (Metal1 to Metal3, 5 x 4 um, horizontal
+Each stage has a metal finger capacitor from in to sw (Metal1 to Metal3, 5 x 3.6 um, horizontal
 fingers at 0.42 um pitch, each layer opposite the one below), which damps the tia loop's peak in
 the 3.5 Gb/s range. It is not a kit device, so LVS does not see it; Magic's extraction gives
-17.5 fF between the two nets, and the schematic carries the same value as `Cm_sw`. The two
-capacitors sit side by side and their stubs drop between the feedback bars' end stubs.
+15.1 fF between the two nets, and the schematic carries the same value as `Cm_sw`. The two
+capacitors sit side by side and their stubs drop between the feedback bars' end stubs. A second
+pair of finger capacitors, 15.4 x 8 um, joins each stage's X to its catcher's base (142 fF,
+`Cm_cc`); its buses sit over the base resistor's ends, so they share its stubs. The catcher's
+collector stub runs between its base and emitter stubs, which keeps the base-to-in coupling small.
+The base network's stub from row T to X's track adds about 16 fF to X.
 
 ## 3. Verification
 
@@ -64,21 +69,22 @@ Xsym_xqsa), and inner nets the schematic's path joined by `_` (xtia_x). The fing
 written as one device with m, since ngspice found no operating point at a 500 uA mean with 45
 pull-down fingers apart (doc/failures.md, Extracted core).
 
-The results below come from `make layout` and `signoff run signoff/core.toml` at commit 503d50b
-(2026-12-20). The layout is compared with build/core_lvs.sp, the schematic of core, tia, dummy and
-sym less its finger capacitors (`Cm_*`), which are wiring to the extraction and ideal capacitors
-in the schematic (LVS refuses ideal elements). The core's schematic carries no wire estimates. Capacitances are the extracted
-netlist's, summed by net.
+The results below come from `make layout` and `signoff run signoff/core.toml` on 2026-12-20 on the
+tree of the commit that carries this page (the dark-side catcher and the sym loop of R18). The
+layout is compared with build/core_lvs.sp, the schematic of core, tia, dummy and sym less its
+finger capacitors (`Cm_*`), which are wiring to the extraction and ideal capacitors in the
+schematic (LVS refuses ideal elements). The core's schematic carries no wire estimates.
+Capacitances are the extracted netlist's, summed by net.
 
 | item | result | run |
 |---|---|---|
 | DRC, kit KLayout deck | 0 errors (density rules not run, no antenna check) | signoff run, drc |
-| LVS, kit KLayout deck | 101 devices and 13 ports match | signoff run, lvs |
-| wiring capacitance | 2285 fF (Magic finds 2614 fF, the rest on device bodies) | signoff run, pex |
-| core area | 597.7 x 319.9 um, 0.192 mm2, tap ring included | signoff run |
-| in, in_d | 49.2 fF and 61.1 fF, of which 17.5 and 17.3 fF are the finger capacitors to sw | layout/extract.py |
-| X, signal and dummy | 22.7 fF and 27.6 fF | layout/extract.py |
-| out (vs), signal | 190 fF | layout/extract.py |
+| LVS, kit KLayout deck | 113 devices and 13 ports match | signoff run, lvs |
+| wiring capacitance | 2747 fF (Magic finds 3129 fF, the rest on device bodies) | signoff run, pex |
+| core area | 647.1 x 323.1 um, 0.209 mm2, tap ring included | signoff run |
+| in, in_d | 51.8 fF and 64.5 fF, of which 15.1 and 14.9 fF are the finger capacitors to sw | layout/extract.py |
+| X, signal and dummy | 180.9 fF and 188.4 fF, of which 142 fF each is the finger capacitor to the catcher's base | layout/extract.py |
+| out (vs), signal | 196 fF | layout/extract.py |
 | core_zt at tt, ss_hot, ff_cold | 68.5 to 71.9 dBohm (at least 65) | signoff run, spec |
 | planted fault layout_rf_swap | caught by lvs | signoff run, faults |
 
