@@ -102,7 +102,7 @@ def duty_figures(folder):
     show("duty_pct", duty.measure(t, v, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, e.delay))
     p = raw.last(folder / "duty.raw", "Transient")
     tia = p["v(xdut.xcore.vs)"] - p["v(in)"]
-    d2 = d2_current(folder, p)
+    d2 = d2_current(p, d2_clamp(_deck(folder)))
     # out - in falls with light, so the tia's own eye is taken on its negative
     centre = eye.measure(t, -tia, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED).delay
     zeros, ones = eye.levels(t, tia, bits, prbs.UI_35, prbs.LEAD, prbs.SETTLE, prbs.ANALYSED, centre)
@@ -113,11 +113,9 @@ def duty_figures(folder):
     show("d2_zero_max_ua", d2_zeros.max() * 1e6)
 
 
-def d2_current(folder, p):
-    """The signal tia's dark-side clamp D2 (anode on the tia output, cathode on `in`): its current
-    over a record, from the drop across its series resistance (itarix.clamp), at the run's
-    temperature."""
-    text = _deck(folder)
+def d2_clamp(text):
+    """The signal tia's dark-side clamp D2 (anode on the tia output, cathode on `in`) in the run's
+    deck: (its inner node, its unit count, the run's temperature), for itarix.clamp.current."""
     top = next(line for line in text.splitlines() if line.lower().startswith("xdut "))
     found = [(path, params) for path, nodes, params in netlist.instances(text, top, "schottky_nbl1")
              if nodes[:2] == ["xdut.xcore.vs", "in"]]
@@ -127,8 +125,13 @@ def d2_current(folder, p):
     temps = re.findall(r"^\.temp\s+(\S+)", text, re.M | re.I)
     if len(temps) != 1:
         raise SystemExit(f"the deck sets the temperature {len(temps)} times, not once")
-    units = float(params.get("m", "1")) * float(params.get("nx", "1"))
-    return clamp.current(p["v(xdut.xcore.vs)"], p[f"v({path}.1)"], units, float(temps[0]))
+    return f"v({path}.1)", float(params.get("m", "1")) * float(params.get("nx", "1")), float(temps[0])
+
+
+def d2_current(p, d2):
+    """D2's current over a record, from the drop across its series resistance."""
+    inner, units, temp_c = d2
+    return clamp.current(p["v(xdut.xcore.vs)"], p[inner], units, temp_c)
 
 
 def _deck(folder):
@@ -164,6 +167,7 @@ def headroom(folder):
     text = _deck(folder)
     top = next(line for line in text.splitlines() if line.lower().startswith("xdut "))
     devices = netlist.npn_instances(text, top)
+    clamp_d2 = d2_clamp(text)
     worst, rooms, where = {}, {}, {}
     for name in ("hr_mean_r35", "hr_mean_r19", "hr_dark_r35", "hr_dark_r19"):
         p = raw.last(folder / f"{name}.raw", "Transient")
@@ -187,7 +191,7 @@ def headroom(folder):
         else:
             # the tia's swing and D2's current from the mean's operating point (R16)
             tia = p["v(xdut.xcore.vs)"] - p["v(in)"]
-            d2 = d2_current(folder, p)
+            d2 = d2_current(p, clamp_d2)
             tag = name[-3:]
             show(f"tia_max_{tag}_v", float(np.max(tia)))
             show(f"tia_min_{tag}_v", float(np.min(tia)))
