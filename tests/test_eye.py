@@ -1,3 +1,6 @@
+# ==========================================================================
+# test_eye.py  eye opening, bit errors and bit levels
+# ==========================================================================
 import numpy as np
 import pytest
 from synth import nrz
