@@ -190,8 +190,9 @@ crossing, in both ranges, in the run of section 4. The margins are listed below.
 The sym common-mode loop regulates at every corner, in the dark and at 250 and 500 uA means, and
 every case of its rows has a unity crossing to judge.
 
-Start-up is timed in the dark from a supply ramp until outp - outn stays within 1 mV of its dark
-operating point. The slower of the two ranges is given below.
+Start-up is timed in the dark from a supply ramp, with the 100 uA bias current present from the
+start of the ramp, until outp - outn stays within 1 mV of its dark operating point. The slower of
+the two ranges is given below.
 
 | supply ramp                           | min                              | typ   | max            | limit       | row        |
 |---------------------------------------|----------------------------------|-------|----------------|-------------|------------|
