@@ -3,7 +3,7 @@
 # ==========================================================================
 """Figures that a deck cannot measure itself, read from the raw files it wrote in its run folder.
 
-    python3 benches/post.py ac|eye|duty|headroom|startup|startup_ms|noise|offset|check [folder] [--plot PNG]
+    python3 benches/post.py ac|eye|duty|headroom|ramp|startup|startup_ms|noise|offset|check [folder] [--plot PNG]
 
 The folder defaults to $SIGNOFF_DIR. Each figure is printed as 'name = number'. Every kind first
 checks the run's log for an operating point that did not converge ('check' does only that).
@@ -163,6 +163,22 @@ def acquired(name, t, v):
                          "taken the mean within the record")
 
 
+def voltages(p):
+    """A node's voltage over a record by its netlist name; ground reads 0."""
+    return lambda node: np.zeros(p.points) if node == "0" else p[f"v({node})" if f"v({node})" in p.data else node]
+
+
+def largest_vce(p, devices):
+    """(largest VCE, device, time) over a record, of the (name, c, b, e) devices."""
+    volt = voltages(p)
+    best = (-1e9, "", 0.0)
+    for dev, c, b, e in devices:
+        vce = volt(c) - volt(e)
+        k = int(np.argmax(vce))
+        best = max(best, (float(vce[k]), dev, float(p["time"][k])))
+    return best
+
+
 def headroom(folder):
     text = _deck(folder)
     top = next(line for line in text.splitlines() if line.lower().startswith("xdut "))
@@ -171,13 +187,9 @@ def headroom(folder):
     worst, rooms, where = {}, {}, {}
     for name in ("hr_mean_r35", "hr_mean_r19", "hr_dark_r35", "hr_dark_r19"):
         p = raw.last(folder / f"{name}.raw", "Transient")
-        volt = lambda node: np.zeros(p.points) if node == "0" else p[f"v({node})" if f"v({node})" in p.data else node]
+        volt = voltages(p)
         t = p["time"]
-        best = (-1e9, "", 0.0)
-        for dev, c, b, e in devices:
-            vce = volt(c) - volt(e)
-            k = int(np.argmax(vce))
-            best = max(best, (float(vce[k]), dev, float(t[k])))
+        best = largest_vce(p, devices)
         worst[name] = best[0]
         where[name] = best[1:]
         print(f"* {name}: largest VCE {best[0]:.4f} V at {best[1]}, {best[2] * 1e9:.4g} ns ({len(devices)} npn13G2)")
@@ -203,6 +215,28 @@ def headroom(folder):
     dark = {k: v for k, v in worst.items() if "_dark_" in k}
     show("vce_dark_start_v", lanes.worst(dark, larger_is_better=False)[1])
     show("x_room_min_v", lanes.worst(rooms, larger_is_better=True)[1])
+
+
+def ramp(folder):
+    """The largest VCE of any npn13G2 while the supply ramps up, with the bias current present from
+    the start and ramping with the supply, both ranges."""
+    text = _deck(folder)
+    top = next(line for line in text.splitlines() if line.lower().startswith("xdut "))
+    devices = netlist.npn_instances(text, top)
+    worst = {}
+    for name in ("ramp_bias_r35", "ramp_bias_r19", "ramp_gen_r35", "ramp_gen_r19"):
+        p = raw.last(folder / f"{name}.raw", "Transient")
+        supply = p["v(vsup)"]
+        if supply[0] > 0.01 * supply[-1] or supply[-1] < 1.0:
+            raise SystemExit(f"{name}: the recorded supply does not ramp up from 0")
+        value, dev, when = largest_vce(p, devices)
+        print(f"* {name}: largest VCE {value:.4f} V at {dev}, {when * 1e9:.4g} ns, vdd pin "
+              f"{float(np.interp(when, p['time'], p['v(vdd)'])):.3f} V ({len(devices)} npn13G2)")
+        show(f"vce_{name}_v", value)
+        worst[name] = value
+    lane, value = lanes.worst(worst, larger_is_better=False)
+    print(f"* worst record: {lane}")
+    show("vce_max_v", value)
 
 
 def startup(folder, from_ramp_end=False):
@@ -297,7 +331,7 @@ def main():
     folder = Path(args[1] if len(args) > 1 else os.environ["SIGNOFF_DIR"])
     converged(folder)
     {"ac": lambda f: ac(f, plot), "eye": lambda f: eye_figures(f, plot), "duty": duty_figures, "headroom": headroom,
-     "startup": startup, "startup_ms": lambda f: startup(f, from_ramp_end=True), "noise": noise,
+     "ramp": ramp, "startup": startup, "startup_ms": lambda f: startup(f, from_ramp_end=True), "noise": noise,
      "offset": offset_figure, "check": lambda f: None}[kind](folder)
 
 
