@@ -9,7 +9,7 @@ CORNER ?= tt
 
 CROSSED := ss_hot_hv,ss_cold_hv,ff_hot_lv,ff_cold_lv,ff_hot_rcw,ff_cold_rcw,ss_hot_rcb,ss_cold_rcb
 
-.PHONY: all includes model eye plots datasheet test pytest signoff layout sim corners mismatch records clean
+.PHONY: all includes model eye plots datasheet test pytest signoff layout sim corners ramps mismatch records clean
 
 all: eye
 
@@ -91,6 +91,12 @@ corners: includes model
 	@status=0; signoff sim signoff/extra/corners.toml ac power stab headroom startup --corner $(CROSSED) \
 	    -j 2 --out build/signoff/corners || status=$$?; \
 	$(PYTHON) doc/crossed_corners.py build/signoff/corners "make corners"; exit $$status
+
+# The ramp bench at supply ramps other than the row's 1 us; the table is printed even when a run
+# misses, and make still fails then
+ramps: includes model
+	@status=0; signoff sim signoff/itarix.toml ramp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at ramp_s=0.5u,0.7u,10u \
+	    -j 8 --out build/signoff/ramps || status=$$?; cat build/signoff/ramps/spec/table.md; exit $$status
 
 mismatch: includes model
 	signoff sim signoff/itarix.toml offset --corner ss_hot,ff_cold --samples 30 -j 2 --out build/signoff/mismatch

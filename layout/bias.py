@@ -128,7 +128,8 @@ for n, (device, c, e) in enumerate((("xqg3", "gr2", "gnd"), ("xqc1", "qt", "qc")
 x = QX + 6 * Q
 for device, ng, d, g, s in (("xmga", 2, "gd", "gb", "gt"), ("xmgb", 2, "gg", "ga", "gt"),
                             ("xmfa", 2, "ld", "fb", "ta"), ("xmfb", 2, "pg", "vbg", "ta"),
-                            ("xmsi", 1, "su", "ga", "gnd"), ("xmsu", 1, "gg", "su", "gnd"), ("xni", 1, "rate_b", "rate", "gnd")):
+                            ("xmsi", 1, "su", "ga", "gnd"), ("xmsu", 1, "gg", "su", "gnd"), ("xmpu", 1, "pg", "su", "gnd"),
+                            ("xni", 1, "rate_b", "rate", "gnd")):
     w, l = wl("bias", device)
     mos(device, "nmosHV", w, l, ng, x, BOTTOM - 0.6 - w / ng, d, g, s, "gnd", 1)
     x += ng * (l + 0.38) + 6.0
@@ -144,7 +145,7 @@ side_um, count = size("bias", "xcef", "w"), int(size("bias", "xcef", "m"))
 cmim_array("xcef", side_um, 3, count // 3, 0.0, CY, "vcc_ef", "gnd", -1)
 x = 3 * (side_um + 3.2) + 6.0
 for device, a, b in (("xcc", "pg", "vcc_ef"), ("xccas", "vcas", "gnd"), ("xcbg", "vbg", "gnd"),
-                     ("xcgg", "gg", "vdd")):
+                     ("xcgg", "gg", "vdd"), ("xcsu", "su", "vdd")):
     side_um = size("bias", device, "w")
     cmim(device, side_um, x, CY, a, b, -1)
     x += side_um + 8.0

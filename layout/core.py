@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import begin, chain, channel, cmim, devices, fingers, finish, layout_tracks, mos, npn, resistor, schottky, size, wl  # noqa: E402
+from draw import begin, chain, channel, cmim, copies, devices, fingers, finish, layout_tracks, mos, npn, resistor, schottky, size, wl  # noqa: E402
 
 OUT = globals().get("out") or "build/core.gds"
 PNG = globals().get("png") or ""
@@ -49,7 +49,7 @@ TRACKS = [
     "vcc_ef", "xsym_t", "vd",
     "vdd",
     "xsym_pd", "xsym_ca", "xsym_cb", "xsym_cz", "xsym_cmg", "xsym_ls", "xsym_ld",
-    "xsym_ma", "xsym_mb", "xsym_ct", "xsym_kx", "xsym_kms",
+    "xsym_ma", "xsym_mb", "xsym_ct", "xsym_kx", "xsym_kms", "xsym_gl", "xsym_rd", "xsym_rd_1", "xsym_ms",
     "xsym_ex", "xsym_ey", "xsym_rks_1", "xsym_rkg_1", "xsym_rex_1", "xsym_rey_1", "xsym_kc",
     "xtia_sw", "", "xdum_xt_sw",
     "xtia_rf1_1", "xtia_rf1_2", "xtia_rf1_3", "xdum_xt_rf1_1", "xdum_xt_rf1_2", "xdum_xt_rf1_3",
@@ -187,14 +187,18 @@ mos(SYM + "msh", "pmosHV", *wl("sym", "xmsh"), 8, 191.00, TOP + 0.8, SYM + "sa",
 mos(SYM + "mpd", "pmosHV", *wl("sym", "xmpd"), 4, 204.00, TOP + 0.8, SYM + "pd", SYM + "pd", "vdd", "vdd", -1)
 mos(SYM + "mcm", "pmosHV", *wl("sym", "xmcm"), 24, 213.00, TOP + 0.8, SYM + "m", SYM + "cmg", "vdd", "vdd", -1)
 
-# common-mode amplifier
-mos(SYM + "pca", "pmosHV", *wl("sym", "xpca"), 1, 241.00, TOP + 0.8, SYM + "ma", SYM + "ma", "vdd", "vdd", -1)
-mos(SYM + "pcb", "pmosHV", *wl("sym", "xpcb"), 1, 247.00, TOP + 0.8, SYM + "mb", SYM + "ma", "vdd", "vdd", -1)
-mos(SYM + "pcs", "pmosHV", *wl("sym", "xpcs"), 5, 253.00, TOP + 0.8, SYM + "cmg", SYM + "mb", "vdd", "vdd", -1)
-mos(SYM + "mct", "nmosHV", *wl("sym", "xmct"), 1, 275.00, TOP + 0.8, SYM + "ct", "ibn_sym", "gnd", "gnd", -1)
-mos(SYM + "mca", "nmosHV", *wl("sym", "xmca"), 1, 281.00, TOP + 0.8, SYM + "ma", SYM + "ld", SYM + "ct", "gnd", -1)
-mos(SYM + "mcb", "nmosHV", *wl("sym", "xmcb"), 1, 288.00, TOP + 0.8, SYM + "mb", SYM + "kms", SYM + "ct", "gnd", -1)
-mos(SYM + "mcl", "nmosHV", *wl("sym", "xmcl"), 1, 295.00, TOP + 0.8, SYM + "cmg", "ibn_sym", "gnd", "gnd", -1)
+# common-mode amplifier, one finger a unit
+x = 241.0
+for device, kind, d, g, s, body in (("pca", "pmosHV", "ma", "ma", "vdd", "vdd"), ("pcb", "pmosHV", "mb", "ma", "vdd", "vdd"),
+                                    ("pcs", "pmosHV", "cmg", "mb", "vdd", "vdd"), ("mct", "nmosHV", "ct", "ibn_sym", "gnd", "gnd"),
+                                    ("mca", "nmosHV", "ma", "ld", "ct", "gnd"), ("mcb", "nmosHV", "mb", "kms", "ct", "gnd"),
+                                    ("mcl", "nmosHV", "cmg", "ibn_sym", "gnd", "gnd")):
+    w, l = wl("sym", "x" + device)
+    ng = copies("sym", "x" + device)
+    nets = [n if n in ("vdd", "gnd", "ibn_sym") else SYM + n for n in (d, g, s, body)]
+    mos(SYM + device, kind, w, l, ng, x, TOP + 0.8, *nets, -1)
+    x += ng * (l + 0.38) + 6.0
+SHIFT = x - 302.0   # the sense block and its npn mirror follow the amplifier
 
 # common-mode sense, its shift current and the loop's zero, one block of rppd bars; the
 # shift current's npn mirror beyond it
@@ -202,17 +206,28 @@ for device, ends, parts, rows in (("xrks", (SYM + "m", SYM + "kms"), 2, [0, 1]),
                                   ("xrey", (SYM + "ey", "gnd"), 2, [3, 4]), ("xrex", (SYM + "ex", "gnd"), 2, [5, 6]),
                                   ("xrkg", (SYM + "kx", "gnd"), 2, [7, 8]), ("xrkc", (SYM + "kms", SYM + "kc"), 1, [9])):
     total = size("sym", device, "l")
-    chain("rppd", size("sym", device, "w"), total, parts, ends, 302.0 + round(total / parts * 200) / 200, TOP + 0.5, rows,
+    chain("rppd", size("sym", device, "w"), total, parts, ends, 302.0 + SHIFT + round(total / parts * 200) / 200, TOP + 0.5, rows,
           0.8, SYM + device[1:], pitch=2.0)
-npn(SYM + "qkx", int(size("sym", "xqkx", "nx")), 394.0, TOP + 3.33, SYM + "kx", SYM + "kx", SYM + "ex", at=(-0.6, 0.6, 0.0))
-npn(SYM + "qky", int(size("sym", "xqky", "nx")), 404.0, TOP + 3.33, SYM + "kc", SYM + "kx", SYM + "ey", at=(-0.6, 0.6, 0.0))
+npn(SYM + "qkx", int(size("sym", "xqkx", "nx")), 394.0 + SHIFT, TOP + 3.33, SYM + "kx", SYM + "kx", SYM + "ex", at=(-0.6, 0.6, 0.0))
+npn(SYM + "qky", int(size("sym", "xqky", "nx")), 404.0 + SHIFT, TOP + 3.33, SYM + "kc", SYM + "kx", SYM + "ey", at=(-0.6, 0.6, 0.0))
 length = size("sym", "xrz", "l")
-resistor(SYM + "rz", "rppd", size("sym", "xrz", "w"), length, 302.0 + length + 8.8, TOP + 0.5 + 20.0, SYM + "mb", SYM + "cz")
+resistor(SYM + "rz", "rppd", size("sym", "xrz", "w"), length, 302.0 + SHIFT + length + 8.8, TOP + 0.5 + 20.0, SYM + "mb", SYM + "cz")
 
 # tail and bias, below the channel
 mos(SYM + "mt", "nmosHV", *wl("sym", "xmt"), 44, 252.0, BOTTOM - 5.6, SYM + "t", "ibn_sym", "gnd", "gnd", 1)
 mos(SYM + "mr", "nmosHV", *wl("sym", "xmr"), 1, 317.0, BOTTOM - 5.6, "ibn_sym", "ibn_sym", "gnd", "gnd", 1)
 mos(SYM + "mb", "nmosHV", *wl("sym", "xmb"), 1, 323.0, BOTTOM - 5.6, SYM + "pd", "ibn_sym", "gnd", "gnd", 1)
+
+# target limit beyond the bias: replica, its sink and resistor, then the limiting pmos
+mos(SYM + "pld", "pmosHV", *wl("sym", "xpld"), 1, 331.0, BOTTOM - 5.6, SYM + "gl", SYM + "gl", SYM + "rd", "vdd", 1)
+mos(SYM + "plim", "pmosHV", *wl("sym", "xplim"), copies("sym", "xplim"), 338.0, BOTTOM - 5.6, SYM + "kms", SYM + "gl", SYM + "ms",
+    "vdd", 1)
+mos(SYM + "nld", "nmosHV", *wl("sym", "xnld"), 1, 356.0, BOTTOM - 5.6, SYM + "gl", "ibn_sym", "gnd", "gnd", 1)
+total = size("sym", "xrd", "l")
+chain("rppd", size("sym", "xrd", "w"), total, 2, ("vdd", SYM + "rd"), 372.0 + total / 2, BOTTOM - 1.5, [0, 1], 0.8, SYM + "rd",
+      pitch=-2.0, side=-1)
+length = size("sym", "xrs", "l")
+resistor(SYM + "rs", "rppd", size("sym", "xrs", "w"), length, 416.0 + length, BOTTOM - 1.5, SYM + "m", SYM + "ms")
 
 # --- capacitors ---------------------------------------------------------------
 CT = TOP + 32.0

@@ -106,6 +106,11 @@ def size(subckt, device, key):
     return float(text[:-1]) if text.endswith("u") else float(text)
 
 
+def copies(subckt, device):
+    """A device's copy count m, 1 where the schematic gives none."""
+    return int(float(SCHEMATIC.get(subckt, {}).get(device, {}).get("m", "1")))
+
+
 def wl(subckt, device):
     """A MOS's total width (m copies side by side) and its length."""
     copies = float(SCHEMATIC.get(subckt, {}).get(device, {}).get("m", "1"))

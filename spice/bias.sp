@@ -50,9 +50,14 @@ XPga  gd  gd  vdd vdd sg13_hv_pmos w=10u l=2u m=1 as=3p ad=3p ps=20.6u pd=20.6u
 XPgb  gg  gd  vdd vdd sg13_hv_pmos w=10u l=2u m=1 as=3p ad=3p ps=20.6u pd=20.6u
 XCgg  gg  vdd cap_cmim w=20u l=20u ; dominant pole
 
-* start-up: pulls gg down while ga carries no current
+* start-up: pulls gg down, and holds the pass device on, while ga carries no current
+* XPo7 alone lifts su only once the mirror runs, near 1.3 V at ss_cold. During a fast supply
+* ramp XCsu lifts it with the supply, so the bandgap starts near 1.2 V and vcc_ef follows the
+* supply up instead of lagging it past 1.5 V.
 XMsi  su  ga  gnd gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMsu  gg  su  gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMsu  gg  su  gnd gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMpu  pg  su  gnd gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XCsu  su  vdd cap_cmim w=11.5u l=11.5u ; 200 fF
 
 * vcc_ef regulator, 1.5 V: 1.44 x Vbg
 XMfa  ld  fb  ta  gnd sg13_hv_nmos w=10u l=1u m=2 as=3p ad=3p ps=20.6u pd=20.6u

@@ -46,13 +46,23 @@ XRex ex gnd gnd rppd w=1u l=103u ; 26.7 kohm
 XRkc kms kc gnd rppd w=1u l=77u ; 20 kohm: takes 0.3 V of Qky's VCE, which peaks 0.08 V above its DC level
 XQky kc kx ey gnd npn13G2 Nx=2
 XRey ey gnd gnd rppd w=1u l=103u
-XMct ct ibn gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 20 uA tail
-XMca ma ld ct gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMcb mb kms ct gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XPca ma ma vdd vdd sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XPcb mb ma vdd vdd sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XPcs cmg mb vdd vdd sg13_hv_pmos w=4u l=1u m=5 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 50 uA second stage
-XMcl cmg ibn gnd gnd sg13_hv_nmos w=2.5u l=1u as=0.75p ad=0.75p ps=6.1u pd=6.1u
+XMct ct ibn gnd gnd sg13_hv_nmos w=1u l=1u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 160 uA tail: slews the 4 pF Miller at 40 V/us, so m follows a 1 us supply ramp
+XMca ma ld ct gnd sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; narrow, so the tail's slew comes without its gm
+XMcb mb kms ct gnd sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XPca ma ma vdd vdd sg13_hv_pmos w=4u l=1u m=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 10 uA a unit, as XPcs
+XPcb mb ma vdd vdd sg13_hv_pmos w=4u l=1u m=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XPcs cmg mb vdd vdd sg13_hv_pmos w=4u l=1u m=10 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 100 uA second stage
+XMcl cmg ibn gnd gnd sg13_hv_nmos w=2.5u l=1u m=2 as=0.75p ad=0.75p ps=6.1u pd=6.1u
+
+* target limit: while ld + shift lies above the supply (a supply ramp, and the ss corners) XPlim
+* lifts kms as m nears vdd - 40 mV, so the loop holds m there instead of winding its Miller
+* capacitor up at the rail. It carries nothing at the tt and ff operating points. XRs softens
+* its knee: without it the operating point at a 500 uA mean did not converge.
+XPld gl gl rd vdd sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; replica of one XPlim unit at 2 uA
+XRd  vdd rd gnd rppd w=0.5u l=77u ; 40 kohm: 80 mV, less XRs's 40 mV at 16 uA
+XNld gl ibn gnd gnd sg13_hv_nmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 2 uA
+XPlim kms gl ms vdd sg13_hv_pmos w=1u l=1u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 16 uA into Rks at the limit
+XRs  m ms gnd rppd w=0.5u l=4.8u ; 2.5 kohm
 XRz  mb cz gnd rppd w=1u l=19.2u ; 5 kohm: Miller zero near the output pole that the drawn cmg wiring lowers
 XCcm cz cmg cap_cmim w=51.6u l=51.6u ; 4 pF Miller
 

@@ -721,3 +721,43 @@ loading, so one copy's KLayout removed the file that another was loading. Fix: e
 `make layout` gets a temporary folder of its own under the copy's build/ (TMPDIR). The other two
 faults were caught in that run: the tail by zt (59.9 to 66.4 dBohm at the five corners) and the
 back-terminations by eye_prbs15 (22.4 to 40.7 mV).
+
+## Supply ramp: VCE above 1.5 V while the supply comes up
+
+The ramp bench runs the first microseconds of the startup row's 0 to vdd ramp in 1 us and reads
+the VCE of every npn13G2 (four extracted blocks). Its first run read 1.801 V at ss_cold: the cml's
+pair at 781 ns, with the vdd pin at 1.84 V and the 100 uA bias present from the start, its
+emitters at 0.02 V and its collectors at the supply. The other corners read 1.538 to 1.660 V. With
+the bias current ramping with the supply, the catcher's sink XQs in both stages read 1.59 to
+1.60 V (ss_cold, ff_cold), its collector on cb, which followed X to the supply, while its base
+vcc_ef was below 0.8 V.
+
+Cause, from the records: vcc_ef lagged the supply. The bandgap's start-up node su is lifted only by
+XPo7 from the pmos mirror, which does not run below about 1.3 V at ss_cold, and XCgg holds the
+bandgap's pmos gates at the supply as it rises, so the bandgap started at 1.47 V during the ramp
+(near 0.6 V in a DC sweep of the supply). Until vcc_ef came up, the tia outputs, and with them the
+sym loop's reference ld, sat near 0 V, so the loop turned XMcm off. When the sym pair then began to
+conduct, m fell by the tail's 0.84 V across Rcm, and the cml's bases with it.
+
+Attempts, each on scratch copies of the extracted netlists (ramp records, then the stab bench):
+1. Start-up kick alone: 200 fF from vdd to su, XMsu 4 um wide, and XMpu holding the pass device on
+   while su is high. The bandgap started near 1.2 V and ss_cold read 1.461 V, but the sym pair
+   read 1.684 V at ff_hot and 1.63 V at ff_cold at the end of the ramp. With ld up early, the
+   loop's target ld + shift lies above the supply until vdd reaches about 2.1 V (ff_hot), so the
+   loop railed with XMcm's gate at 0 V and its 4 pF Miller capacitor charged by 2 V. Unwinding at
+   the first stage's 20 uA took about 400 ns, while m followed the supply. The unchanged design
+   shows the same windup at a slower ramp: 1.708 V at 3 us and 1.510 V at 10 us (ff_hot, 1.9 Gb/s).
+2. A faster loop with the kick: the second stage doubled, 1.679 V (ff_hot); the first stage's tail
+   four times larger, 1.608 V; a 1.5 to 2.5 pF capacitor from vdd to the loop's output, 1.686 V.
+3. A target limit: the loop held at m = vdd - 80 mV (an ideal source in the scratch copy) read
+   1.57 V at ff_hot in the 1.9 Gb/s range, and 1.474 V with the first stage at eight times its
+   tail. Built with a pmos from m into kms gated from a replica 40 mV below vdd, the stab bench's
+   operating point at a 500 uA mean did not converge at tt. A 2.5 kohm source resistor on that
+   pmos made it converge and left m at tt unchanged, but the first stage's fourfold gm moved the
+   loop's crossing from 4.5 to 49 MHz and its margin to 49.3 deg at ss_cold. Larger source
+   resistors made it worse (22.8 deg with 10 kohm). An input pair of half the width (2 um) gave
+   the tail's slew without its gm: symcm_stability 72.3 to 91.9 deg.
+
+Fix: the kick, the sym loop's first stage at 160 uA with 2 um input devices and eight-unit loads,
+its second stage doubled, and the target limit with its source resistor. The design's own runs
+of the ramp, stab and stab_mid benches are in the README.
