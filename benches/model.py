@@ -18,8 +18,8 @@ from itarix import model, netlist, raw, spicelog  # noqa: E402
 
 TIA_OUT = "xcore.vs"               # tia output in the core's run: the same name in the schematic and the extracted core
 SWEEP = "ac dec 40 100 20e9"
-NOISE = "noise v(outp,outn) ipd dec 20 1e5 10e9"   # past 5 GHz: a dec sweep stops at its last grid point
-NOISE_BAND = (1e6, 5e9)             # the noise row's band
+NOISE = "noise v(outp,outn) ipd dec 20 10 10e9"    # past 5 GHz: a dec sweep stops at its last grid point
+NOISE_BAND = (100.0, 5e9)           # the noise row's band
 FIT_START = 10e6                    # fits and the comparison start here
 FIT_STOP = 1.5                      # fits run to this multiple of the transistors' -3 dB frequency
 CLAMP_SWEEP = 1e-3, 10e-6           # each side of the dark point, step

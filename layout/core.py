@@ -20,8 +20,8 @@ WIDE = {"gnd": 2.0, "vdd": 2.0, "vcc_ef": 1.2, "vs": 0.8, "xdum_od": 0.8, "xsym_
 # --- nets -------------------------------------------------------------------
 # Inner nets carry the schematic's flattened names (x1/n is x1_n), so the extraction
 # and the benches find them.
-SIG = {"in": "in", "out": "vs", "ibn": "ibn_tia", "prefix": "xtia_"}
-DUM = {"in": "in_d", "out": "xdum_od", "ibn": "ibn_dum", "prefix": "xdum_xt_"}
+SIG = {"in": "in", "out": "vs", "clamp": "in", "ibn": "ibn_tia", "prefix": "xtia_"}
+DUM = {"in": "in_d", "out": "xdum_od", "clamp": "xdum_od", "ibn": "ibn_dum", "prefix": "xdum_xt_"}
 
 
 def net(stage, name):
@@ -94,10 +94,11 @@ for stage, x in ((SIG, -71.0), (DUM, -56.6)):
     fingers(stage["prefix"] + "cfsw", x, TOP + 26.5, FINGER_WIDTH, FINGER_HEIGHT, net(stage, "in"), net(stage, "sw"))
 
 # clamps right above the input pair, D1 of both stages, then D2 of both above them, so
-# in and out stay short; their stubs drop between those of the input pair
+# in and out stay short; their stubs drop between those of the input pair. The dummy's D2
+# has both ends on its output, drawn only for the match.
 for stage, part, x, y, at in ((SIG, "d1", -21.4, 10.6, (-18.5, -14.0)), (DUM, "d1", 2.64, 10.6, (3.5, 12.0)),
-                              (SIG, "d2", -30.0, 19.6, (-29.5, -27.0)), (DUM, "d2", 25.5, 19.6, (26.0, 28.5))):
-    anode, cathode = ("in", "out") if part == "d1" else ("out", "in")
+                              (SIG, "d2", -28.2, 19.6, (-28.3, -27.0)), (DUM, "d2", 27.0, 19.6, (28.3, 27.0))):
+    anode, cathode = ("in", "out") if part == "d1" else ("out", "clamp")
     units = int(size("tia", "x" + part, "m") * size("tia", "x" + part, "nx"))
     schottky(stage["prefix"] + part, units, x, TOP + y, net(stage, anode), net(stage, cathode), at)
 

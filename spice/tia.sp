@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------------
 * tia.sp: shunt-feedback transimpedance stage
 * ------------------------------------------------------------------------------------------------
-.subckt tia in out vcas vcc_ef ibn rate rate_b vdd gnd
+.subckt tia in out clamp vcas vcc_ef ibn rate rate_b vdd gnd
 
 * input pair halves and cascode
 XQ1a c1 in gnd gnd npn13G2 Nx=5 ; two halves of one Nx 10 device, for the common centroid
@@ -52,7 +52,10 @@ XRf1 in out gnd rsil w=0.5u l=199u ; 2.7 kohm
 XRf2 in sw gnd rsil w=0.5u l=177u
 XMsw sw rate out gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=6p ad=6p ps=40.6u pd=40.6u ; 1.35 kohm with Rf1 at rate = vdd
 XD1  in out gnd schottky_nbl1 Nx=1 m=8 ; unit devices with m, as the LVS deck extracts them
-XD2  out in gnd schottky_nbl1 Nx=1 m=2 ; few units: each adds its substrate pnp's flicker noise
+* The kit's schottky_nbl1 carries a substrate pnp whose base is the cathode. Its leakage base
+* current, with flicker noise, flows into the cathode's node, so D2 is one unit, and the dummy
+* ties its D2's cathode to its own output (the port clamp) rather than to in_d.
+XD2  out clamp gnd schottky_nbl1 Nx=1 m=1
 Cm_sw in sw 15f ; metal fingers beside the switch (layout/core.py): damps the loop's peak in the 3.5 Gb/s range
 Cm_cc x cb 142f ; metal fingers above the catcher (layout/core.py): the base follows X within an edge
 .ends tia

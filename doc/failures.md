@@ -761,3 +761,29 @@ Attempts, each on scratch copies of the extracted netlists (ramp records, then t
 Fix: the kick, the sym loop's first stage at 160 uA with 2 um input devices and eight-unit loads,
 its second stage doubled, and the target limit with its source resistor. The design's own runs
 of the ramp, stab and stab_mid benches are in the README.
+
+## Noise below 1 MHz from the dark-side clamps
+
+The noise bench integrated from 997.6 kHz, so the band from the DC loop's dark corner (5.1 kHz at
+ff_hot) to 1 MHz, which the loop passes, was left out. Integrated from 100 Hz the row read 487.6 nA
+at ff_hot and 466.3 nA at ff_cold (at most 450 nA; 445.4 and 445.1 nA from 1 MHz).
+
+Cause: per-device integrals over the bands, from a scratch copy of each corner's noise deck,
+put 221 nA at ff_hot on the signal tia's two-unit D2 and 171 nA on the dummy's, 128 nA of each in
+the decade pair from 10 kHz to 1 MHz. The kit's schottky_nbl1 carries a substrate pnp whose base
+is the cathode and whose flicker noise (AF 0.53) follows its leakage base current, the junction
+leakage when hot and the gmin current when cold. D2's cathode is `in` in the signal tia and
+`in_d` in the dummy, so both currents flow into an input. The dummy's output low pass passes this
+band. D1's cathode is the stage's output, where its pnp's current does no harm.
+
+Attempts (scratch copies, ff_hot and ff_cold, 20 points a decade):
+1. D2 at one unit in both stages: 451.5 nA at ff_hot, 448.2 nA at ff_cold. Missed at ff_hot.
+2. The dummy's D2 with both ends on its output, two units in the signal tia: 457.0 nA at ff_hot,
+   450.1 nA at ff_cold. Missed.
+3. Both: 435.2 nA at ff_hot, 439.9 nA at ff_cold. Kept. The duty records at ss_cold, ss_hot and tt
+   moved by under 0.07 % (52.62 % at ss_cold).
+
+Fix: D2 is one unit, and the tia has a port `clamp` for D2's cathode: `in` in the signal stage and
+the stage's own output in the dummy, whose D2 stays drawn for the match but carries nothing. The
+dummy never sees more than the trim's current, so its clamps never conduct. The model bench
+integrates the model's noise over the same band.
