@@ -25,7 +25,7 @@ ORDER = 15
 ANALYSED = 2 ** ORDER - 1
 SETTLE = prbs.SETTLE
 TAIL = 4                            # bits after the analysed ones, for the eye's latency search
-STEP = 10e-12
+STEP = 20e-12
 
 
 def model_bench():

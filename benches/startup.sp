@@ -4,9 +4,8 @@ Itarix startup: the supply ramps from 0 to vdd in 1 us, dark; settling of the DC
 * lies more than 1 mV from that operating point's value. A record that does not end within 1 mV
 * of it fails (no figure), so the bench passes no settling beyond 300 us, stricter than the row's
 * 500 us, at half the CPU time of a 600 us record. settle_us is the larger of the two ranges.
-* The step is held to 25 ns: at 50 and 40 ns ngspice stalled on the tia's X floor npn 11.9 us into
-* the 1.9 Gb/s record at ff_cold. The 3.5 Gb/s record keeps the rails and the loop's state
-* (vint) for the datasheet's plot.
+* The step is held to 50 ns. The 3.5 Gb/s record keeps the rails and the loop's state (vint) for
+* the datasheet's plot.
 .include ../spice/core.sp
 .include ../spice/dummy.sp
 .include ../spice/itarix.sp
@@ -18,13 +17,13 @@ set filetype=binary
 op
 write startup_op_r35.raw v(outp) v(outn)
 save v(outp) v(outn) v(vdd) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xloop.vint)
-tran 20n 300u 0 25n
+tran 20n 300u 0 50n
 write startup_r35.raw v(outp) v(outn) v(vdd) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xloop.vint)
 reset
 alter vrate dc = 0
 op
 write startup_op_r19.raw v(outp) v(outn)
-tran 20n 300u 0 25n
+tran 20n 300u 0 50n
 write startup_r19.raw v(outp) v(outn)
 .endc
 .end

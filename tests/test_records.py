@@ -69,7 +69,7 @@ def test_deck_drives_pd_from_the_stimulus_file(sens):
     text = sens.transient_deck("* header\n", Fitter, {}, "level.txt", 9.4e-6, "level.raw")
     assert 'file="level.txt"' in text
     assert "Gpd 0 pd pd_drive 0 1" in text
-    assert "tran 1e-11 9.400000000e-06" in text
+    assert "tran 2e-11 9.400000000e-06" in text
     assert "write level.raw v(outp) v(outn)" in text
 
 

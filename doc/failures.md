@@ -711,6 +711,13 @@ The plan's way to cut the long benches' CPU time was a longer step where the rec
   shape the tia loop's peaking; in the cml, dcloop and bias alone it left the figures unchanged
   and saved no time that a run on an idle machine could show. Not kept.
 
+- With the start-up kick of the supply-ramp fix (vcc_ef follows the supply), the startup bench's
+  step went from 25 to 50 ns and startup_ms's from 50 to 100 ns, and neither stalled at the five
+  corners (settle_us 138.83 us at ss_hot against 138.79 us, and 5.61 against 5.67 us). The
+  headroom bench's dark records at 50 ns outside the bursts still stopped at ss_cold (22.9 us,
+  the X floor npn), so they stay at 20 ns. The model's PRBS15 records in sens went from 5 to
+  20 ps: sensitivity moved by 0.003 uApp at most (tt, ff_cold).
+
 ## Fault builds side by side
 
 The first clean-clone CI run with every block drawn failed the faults check: the build of
