@@ -146,8 +146,8 @@ def report(when, figures, zt_mid, sigma, rows, tub):
               "|---|---:|---|",
               f"| Midband transimpedance at 100 MHz | {figures['zt_model_dbohm']:.2f} | dBohm |",
               f"| -3 dB bandwidth | {figures['bw_model_ghz']:.3f} | GHz |",
-              f"| Input-referred noise, 1 MHz to 5 GHz | {figures['noise_model_na']:.1f} | nA rms |",
-              f"| Output noise, 1 MHz to 5 GHz | {sigma * 1e3:.3f} | mV rms |",
+              f"| Input-referred noise, 100 Hz to 5 GHz | {figures['noise_model_na']:.1f} | nA rms |",
+              f"| Output noise, 100 Hz to 5 GHz | {sigma * 1e3:.3f} | mV rms |",
               f"| Transimpedance error against the transistors | {figures['zt_err_db']:.3f} | dB |",
               "", "## 2. Duty cycle and eye against input level", ""]
     lines += paragraph(f"""Each level is a 2^15-1 PRBS record at 3.5 Gb/s ({sens.SETTLE} settling bits, then

@@ -8,11 +8,11 @@ design_review.rst  review findings and what covers each
 The plan was reviewed three times, by reviewers who had only the requirements and the plan (and, in
 the third round, the recorded results) and worked concrete cases through it by hand: R1 to R10 on
 the first plan, R11 to R15 on the headroom redesign and the drawn core, R16 to R25 on the dark side,
-the sym loop, the whole preamp drawn and the receiver front end. A further set of cases (C1 to C3)
-came from a later reading of the first-cut benches. Nothing was simulated in the reviews. The table
-below gives, for each finding, the failing case, its severity, the fix or the reason for none, and
-the bench, row or test that covers it. Figures in the last column are from the run named in section
-2.
+the sym loop, the whole preamp drawn and the receiver front end. Cases C1 to C3 came from a later
+reading of the first-cut benches, and C4 and C5 from later runs of the drawn preamp. Nothing was
+simulated in the reviews. The table below gives, for each finding, the failing case, its
+severity, the fix or the reason for none, and the bench, row or test that covers it. Figures in
+the last column are from the run named in section 2.
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +186,22 @@ the bench, row or test that covers it. Figures in the last column are from the r
      - ``itarix/duty.py`` gives 100 (1 + h) / (2 + h + l) and fails on a missing, extra or
        reversed crossing.
      - ``tests/test_duty.py`` (the 54 % case and the crossing faults).
+   * - C4
+     - 1 us supply ramp: vcc_ef lags the supply, then the sym loop rails; cml pair 1.80 V (ss_cold).
+     - high
+     - Bandgap start-up kick; faster sym loop with a target limit.
+     - Own row vce_ramp (ramp bench).
+   * - C5
+     - Noise from 1 MHz left out 5 kHz to 1 MHz, where D2's substrate pnp flickers into the inputs.
+     - high
+     - Noise from 100 Hz; D2 one unit; the dummy's D2 idle on its output.
+     - Row noise.
 
 2. State
 ========
 
 The state of each finding after ``signoff run`` on signoff/itarix.toml and on the four blocks'
-configurations on 2026-12-20, in the clean-clone run of ``.ci/run`` on commit a23136e, is given
+configurations on 2026-12-21, in the clean-clone run of ``.ci/run`` on commit 9c52a2a, is given
 below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as extracted.
 
 .. list-table::
@@ -202,7 +212,7 @@ below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as
      - figures
      - state
    * - R1
-     - offset -0.74 / +1.13 mV at tt (30 seeds); ``make mismatch`` on the extracted core with the
+     - offset -0.57 / +0.90 mV at tt (30 seeds); ``make mismatch`` on the extracted core with the
        other blocks as schematics (an earlier run, not repeated): -0.69 / +0.72 mV at ss_hot,
        -0.68 / +0.76 mV at ff_cold
      - met
@@ -211,43 +221,44 @@ below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as
        five corners
      - met
    * - R3
-     - startup 77.7 to 139.5 us; startup_ms 0 to 5.7 us after the ramp ends
+     - startup 77.7 to 138.8 us; startup_ms 0 to 5.6 us after the ramp ends
      - met
    * - R4
-     - noise 328.2 to 445.4 nA (ff_hot; 445.1 at ff_cold), integrated to exactly 5 GHz; the in-to-
-       sw finger capacitors (15 fF) damp the loop's 3 GHz peak
-     - met, with 4.6 nA to spare
+     - noise 326.6 to 439.5 nA (ff_cold; 434.0 at ff_hot), integrated from 100 Hz to exactly
+       5 GHz; the in-to-sw finger capacitors (15 fF) damp the loop's 3 GHz peak
+     - met, with 10.5 nA to spare
    * - R5
-     - bw 2.55 GHz and bw_1g9 1.418 GHz at ss_hot
+     - bw 2.59 GHz and bw_1g9 1.460 GHz at ss_hot
      - met
    * - R6
-     - tia_stability 65.7 deg worst (ff_cold, worst crossing); the three-crossing test passes
+     - tia_stability 60.9 deg worst (ff_cold, worst crossing); the three-crossing test passes
      - met
    * - R7
-     - vce 1.417 to 1.467 V; worst at ss_hot (the sym pair, dark start, 1.9 Gb/s range) and 1.448 V
-       at ff_cold (the cml's off side)
+     - vce 1.339 to 1.445 V; worst at ff_cold (the cml's off side, dark start, 1.9 Gb/s range) and
+       1.443 V at ff_hot (the sym pair); vce_ramp 1.289 to 1.475 V (ss_cold, the signal tia's
+       catcher) over the 1 us supply ramp
      - met
    * - R8
-     - duty 52.6 % at ss_cold; x_room 0.201 V at ss_cold (0.36 to 0.65 V elsewhere)
+     - duty 52.4 % at ss_cold; x_room 0.196 V at ss_cold (0.35 to 0.64 V elsewhere)
      - met (the dark-side catcher, R16)
    * - R9
-     - duty 51.6 % at tt, 50.6 % at ss_hot, 52.6 % at ss_cold, 50.3 % at ff_hot, 52.0 % at ff_cold
+     - duty 51.6 % at tt, 50.5 % at ss_hot, 52.4 % at ss_cold, 50.2 % at ff_hot, 52.1 % at ff_cold
      - met
    * - R10
      - zt 76.4 dBohm at ff_hot, 79.2 at ff_cold
      - met
    * - R11
-     - vce and vce_dark_start at most 1.467 V over the 40 us acquisition records
+     - vce and vce_dark_start at most 1.445 V over the acquisition records
      - met (follower on a stiff 1.5 V rail, doc/failures.md)
    * - R12
-     - no AGC; headroom records from the dark cover the acquisition; bw_1g9 1.418 GHz at ss_hot
+     - no AGC; headroom records from the dark cover the acquisition; bw_1g9 1.460 GHz at ss_hot
      - met
    * - R13
-     - tia_stability 65.7 deg (dark and 500 uA), tia_stability_mid 66.7 deg (250 uA), both ranges
+     - tia_stability 60.9 deg (dark and 500 uA), tia_stability_mid 60.9 deg (250 uA), both ranges
      - met
    * - R14
-     - vce at ff_hot 1.441 V (the sym pair); duty at ss_cold 52.6 %; the sym loop regulates at
-       every corner (R18)
+     - vce at ff_hot 1.443 V (the sym pair); duty at ss_cold 52.4 %; the sym loop regulates at
+       tt and the fast corners, and its target limit holds the load node at the slow ones (R18)
      - met
    * - R15
      - clamps as Nx 1 units with m; LVS of the core matches (signoff/core.toml), and every row runs
@@ -255,34 +266,32 @@ below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as
      - met
    * - R16
      - the catcher was taken over the Rf shunt (doc/failures.md, Dark side at overload); on the
-       duty record out - in on '0' bits reaches 0.29 V (ss_cold) to 0.37 V (ss_hot), D2 carries
-       under 0.01 uA at the operating point and 0.7 uA (ss_cold) to 89 uA (ff_hot) on single '0'
-       bits
+       duty record out - in on '0' bits reaches 0.30 V (ss_cold) to 0.38 V (ss_hot), D2 (one unit)
+       carries under 0.01 uA at the operating point and 0.4 uA (ss_cold) to 50 uA (ff_hot) on
+       single '0' bits
      - duty and x_room met; D2 under 1 uA on '0' bits at ss_cold only
    * - R17
-     - the catcher leaks under 0.2 uA in the dark at 85 C; zt at ss_hot 79.23 dBohm; tia_stability
-       65.7 deg and tia_stability_mid 66.7 deg; noise 445.4 nA at ff_hot
+     - the catcher leaks under 0.2 uA in the dark at 85 C; zt at ss_hot 79.27 dBohm; tia_stability
+       60.9 deg and tia_stability_mid 60.9 deg; noise 434.0 nA at ff_hot
      - met
    * - R18
-     - symcm_stability 72.9 to 88.8 deg and symcm_stability_mid 72.9 to 88.8 deg at the five
-       corners; the sym pair's largest VCE 1.4175 V at ss_cold (named by the headroom bench) and
-       1.467 V at ss_hot
-     - met; at ss_hot the sym pair exceeds the plan's 1.45 V aim (the row's limit is 1.5 V)
+     - symcm_stability 72.3 to 91.9 deg and symcm_stability_mid 72.4 to 92.1 deg at the five
+       corners; the sym pair's largest VCE 1.339 V at ss_cold (named by the headroom bench), 1.391 V
+       at ss_hot and 1.443 V at ff_hot
+     - met
    * - R19
-     - with every block extracted, the clean-clone ``.ci/run`` of commit a23136e used 136.7
-       core-minutes (1599 s on 8 cores) and that of c805950 163.6 (1891 s). eye, duty and
-       headroom's records from the mean step up to 10 ps, and sens takes the model without the
-       whole preamp's AC; a longer step outside the bursts and during the 1 ms ramp stopped ngspice
-       at the cold corners and was not kept (doc/failures.md, Cheaper long benches). The README
-       gives each bench's time.
-     - met, with 16 core-minutes to spare in the slower run
+     - with every block extracted, the clean-clone ``.ci/run`` of commit 9c52a2a used 141.0
+       core-minutes (1608 s on 8 cores). eye, duty and headroom's records from the mean step up to
+       10 ps, startup up to 50 ns and startup_ms up to 100 ns, and sens takes the model without the
+       whole preamp's AC at a 20 ps step; a longer step during the 1 ms ramp or in the headroom
+       records stopped ngspice at the cold corners and was not kept (doc/failures.md, Cheaper long
+       benches). The README gives each bench's time.
+     - met, with 39 core-minutes to spare
    * - R20
      - the three faults patch the lines of spice/cml.sp that layout/cml.py draws from, with
-       ``build = "make layout"``, so the extracted cml carries each slip. In the clean-clone runs the
-       tail was caught by zt (59.9 to 66.4 dBohm), the back-terminations by eye_prbs15 (22.4 to
-       40.7 mV), and the degeneration by zt (73.0 dBohm at ff_hot). In the run of a23136e its
-       build clashed with another copy's in the kit's PCell library (mended, doc/failures.md); the
-       run of c805950 caught all three
+       ``build = "make layout"``, so the extracted cml carries each slip. In the clean-clone run of
+       9c52a2a the tail was caught by zt (59.9 to 66.4 dBohm), the back-terminations by eye_prbs15
+       (22.4 to 40.8 mV), and the degeneration by zt (73.0 dBohm at ff_hot)
      - met
    * - R21
      - no limiting amplifier or loss-of-signal detector yet
@@ -303,8 +312,14 @@ below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as
      - startup and startup_ms settle against the dark operating point
      - met
    * - C2
-     - vce_dark_start 1.467 V worst
+     - vce_dark_start 1.445 V worst
      - met
    * - C3
      - ``tests/test_duty.py`` passes
+     - met
+   * - C4
+     - vce_ramp 1.475 V at ss_cold (the signal tia's catcher), 1.289 to 1.408 V elsewhere
+     - met
+   * - C5
+     - noise from 100 Hz: 439.5 nA at ff_cold, 434.0 nA at ff_hot
      - met

@@ -47,62 +47,62 @@ datasheet is doc/datasheet.md.
 
 | file | block |
 |---|---|
-| `spice/tia.sp` | npn13G2 common-emitter input (two Nx 5 halves), cascode with a buffered base, npn floor on X, emitter follower on the 1.5 V vcc_ef rail, rsil Rf with an hv-nmos range switch, antiparallel schottky_nbl1 clamps as unit devices (8 and 2), dark-side catcher (npn follower from X less about 0.3 V into `in`) |
-| `spice/dummy.sp` | one tia with a 250 fF cap_cmim on its input and a ~20 MHz rppd/cap_cmim low pass on its output |
-| `spice/sym.sp` | hv-pmos level lift, degenerated npn pair as a cross-quad, load node held by a loop at the lifted dummy level plus a bandgap-referred shift, hv-pmos range shunt |
+| `spice/tia.sp` | npn13G2 common-emitter input (two Nx 5 halves), cascode with a buffered base, npn floor on X, emitter follower on the 1.5 V vcc_ef rail, rsil Rf with an hv-nmos range switch, antiparallel schottky_nbl1 clamps as unit devices (8 and 1), dark-side catcher (npn follower from X less about 0.3 V into `in`) |
+| `spice/dummy.sp` | one tia with a 250 fF cap_cmim on its input and a ~20 MHz rppd/cap_cmim low pass on its output; its dark-side clamp sits idle on its output |
+| `spice/sym.sp` | hv-pmos level lift, degenerated npn pair as a cross-quad, load node held by a loop at the lifted dummy level plus a bandgap-referred shift, and below vdd by a target limit, hv-pmos range shunt |
 | `spice/cml.sp` | degenerated npn pair, 10 mA tail, 50 ohm rppd back-terminations |
 | `spice/dcloop.sp` | sense RC, two-stage MOS gm-C integrator (40 pF cap_cmim), trim and signal sink, slew-boost start-up aid |
-| `spice/bias.sp` | mirrors of the bench's 100 uA, vcas, 1.5 V vcc_ef regulator on a bandgap, hv inverter for rate_b |
+| `spice/bias.sp` | mirrors of the bench's 100 uA, vcas, 1.5 V vcc_ef regulator on a bandgap with a start-up that follows a fast supply ramp, hv inverter for rate_b |
 | `spice/core.sp`, `spice/itarix.sp` | the levels above: core, and the top (`in outp outn ibias rate vdd gnd`) |
 
 ## Results
 
 Every bench simulates the four drawn blocks (core, cml, dcloop and bias) as extracted from their
 layouts by `layout/extract.py`, joined by the top's wire estimates in `spice/itarix.sp`. model_zt
-compares the Verilog-A model, whose parameters come from block runs at each corner, with the
-whole preamp's transistors, and sensitivity and eye_prbs15 are figures of that model. The figures
-come from `signoff run signoff/itarix.toml` on 2026-12-20 in the clean-clone run of `.ci/run` on
-commit a23136e (ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt). The
-commits after it change documents and the Makefile's temporary folders, not a circuit, bench or
-model. The worst corner of each row is given; doc/results.md has every corner, and the datasheet
+compares the Verilog-A model, whose parameters come from block runs at each corner, with the whole
+preamp's transistors, and sensitivity and eye_prbs15 are figures of that model. The figures come
+from `signoff run signoff/itarix.toml` on 2026-12-21 in the clean-clone run of `.ci/run` on commit
+9c52a2a (ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt). The commits
+after it change documents and a table label in benches/records.py, not a circuit, bench or model.
+The worst corner of each row is given; doc/results.md has every corner, and the datasheet
 (doc/datasheet.md) gives each figure as min, typ and max with its source.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
 | transimpedance, 3.5 Gb/s (zt) | >= 74 dBohm | 76.4 dBohm | ff_hot | met (79.1 at tt) |
-| -3 dB bandwidth, 3.5 Gb/s (bw) | >= 2.5 GHz | 2.55 GHz | ss_hot | met (3.70 at tt) |
+| -3 dB bandwidth, 3.5 Gb/s (bw) | >= 2.5 GHz | 2.59 GHz | ss_hot | met (3.74 at tt) |
 | transimpedance, 1.9 Gb/s (zt_1g9) | >= 80 dBohm | 84.9 dBohm | ff_hot | met |
-| -3 dB bandwidth, 1.9 Gb/s (bw_1g9) | >= 1.4 GHz | 1.418 GHz | ss_hot | met |
-| input-referred noise, 1 MHz to 5 GHz (noise) | <= 450 nA | 445.4 nA | ff_hot | met (445.1 at ff_cold, 388.9 at tt) |
-| noise, stretch (noise_stretch) | <= 350 nA | 445.4 nA | ff_hot | missed (stretch, gates nothing) |
-| eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 119.9 mV | ff_hot | met (163.2 at tt) |
+| -3 dB bandwidth, 1.9 Gb/s (bw_1g9) | >= 1.4 GHz | 1.460 GHz | ss_hot | met |
+| input-referred noise, 100 Hz to 5 GHz (noise) | <= 450 nA | 439.5 nA | ff_cold | met (434.0 at ff_hot, 386.3 at tt) |
+| noise, stretch (noise_stretch) | <= 350 nA | 439.5 nA | ff_cold | missed (stretch, gates nothing) |
+| eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 120.1 mV | ff_hot | met (163.6 at tt) |
 | bit errors at the eye centre (function_tt, function) | 0 | 0 | all | met |
-| duty cycle at 1 mApp (duty) | 47 to 53 % | 52.65 % | ss_cold | met (50.27 to 52.65 % over the five corners, 51.57 at tt) |
-| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.74 / +1.13 mV | tt | met |
-| supply power (power) | <= 80 mW | 74.2 mW | tt | met |
+| duty cycle at 1 mApp (duty) | 47 to 53 % | 52.44 % | ss_cold | met (50.21 to 52.44 % over the five corners, 51.61 at tt) |
+| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.57 / +0.90 mV | tt | met |
+| supply power (power) | <= 80 mW | 74.6 mW | tt | met |
 | DC-loop low corner (dc_loop_corner) | <= 200 kHz | 93.2 kHz | ff_cold | met |
-| largest npn collector-emitter voltage (vce) | <= 1.5 V | 1.467 V | ss_hot | met (the sym pair; 1.448 V at ff_cold, the cml's off side) |
-| tia loop phase margin, dark and 500 uA, every crossing (tia_stability) | >= 45 deg | 65.7 deg | ff_cold | met |
+| largest npn collector-emitter voltage, dark and 1 mApp records (vce), and while the supply ramps from 0 to vdd in 1 us (own row vce_ramp) | <= 1.5 V | 1.475 V | ss_cold | met (in the ramp, the signal tia's catcher XQs, 1.364 V at tt; in operation 1.445 V at ff_cold, the cml's off side) |
+| tia loop phase margin, dark and 500 uA, every crossing (tia_stability) | >= 45 deg | 60.9 deg | ff_cold | met |
 | DC-loop phase margin (loop_stability) | >= 45 deg | 64.1 deg | ss_hot | met |
-| start-up settling from a 1 us ramp (startup) | <= 500 us | 139.5 us | ss_hot | met |
-| model against transistors, 10 MHz to the bandwidth (model_zt) | <= 1 dB | 0.61 dB | ff_cold | met (a prediction from block runs; 0.51 at tt) |
-| sensitivity at BER 1e-12, PRBS15, from the model (sensitivity) | <= 6 uApp | 6.70 uApp | ff_cold | missed (stretch, gates nothing; 5.74 at tt) |
-| own: the model's eye on PRBS15 at 20 uApp (eye_prbs15) | >= 70 mV | 127.8 mV | ff_hot | met (170.8 at tt) |
-| own: VCE from the dark start, through the acquisition (vce_dark_start) | <= 1.5 V | 1.467 V | ss_hot | met |
-| own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.201 V | ss_cold | met |
-| own: start-up settling after a 1 ms ramp (startup_ms) | <= 500 us | 5.7 us | ss_hot | met |
-| own: vcc_ef regulator margin (reg_stability) | >= 45 deg | 50.2 deg | ff_cold | met |
+| start-up settling from a 1 us ramp (startup) | <= 500 us | 138.8 us | ss_hot | met |
+| model against transistors, 10 MHz to the bandwidth (model_zt) | <= 1 dB | 0.64 dB | ff_cold | met (a prediction from block runs; 0.54 at tt) |
+| sensitivity at BER 1e-12, PRBS15, from the model (sensitivity) | <= 6 uApp | 6.40 uApp | ff_cold | missed (stretch, gates nothing; 5.61 at tt) |
+| own: the model's eye on PRBS15 at 20 uApp (eye_prbs15) | >= 70 mV | 127.8 mV | ff_hot | met (170.9 at tt) |
+| own: VCE from the dark start, through the acquisition (vce_dark_start) | <= 1.5 V | 1.445 V | ff_cold | met |
+| own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.196 V | ss_cold | met |
+| own: start-up settling after a 1 ms ramp (startup_ms) | <= 500 us | 5.6 us | ss_hot | met |
+| own: vcc_ef regulator margin (reg_stability) | >= 45 deg | 50.1 deg | ff_cold | met |
 | own: bandgap amplifier margin (bg_stability) | >= 45 deg | 89.2 deg | ff_cold | met |
-| own: tia loop margin at a 250 uA mean (tia_stability_mid) | >= 45 deg | 66.7 deg | ff_cold | met |
-| own: sym common-mode loop margin (symcm_stability) | >= 45 deg | 72.9 deg | tt | met at all five corners |
-| own: the same at a 250 uA mean (symcm_stability_mid) | >= 45 deg | 72.9 deg | tt | met at all five corners |
+| own: tia loop margin at a 250 uA mean (tia_stability_mid) | >= 45 deg | 60.9 deg | ff_cold | met |
+| own: sym common-mode loop margin (symcm_stability) | >= 45 deg | 72.3 deg | ss_cold | met at all five corners |
+| own: the same at a 250 uA mean (symcm_stability_mid) | >= 45 deg | 72.4 deg | ss_cold | met at all five corners |
 
 The duty and headroom benches also print the tia's out - in on '0' and '1' bits and the dark-side
 clamp D2's current (R16). On the duty record, sampled at the tia's own eye centre, out - in on
-'0' bits reaches 0.29 V at ss_cold and 0.37 V at ss_hot, and on '1' bits -0.48 to -0.52 V. D2
-carries under 0.01 uA at the operating point at every corner. On '0' bits it carries up to 0.7 uA
-at ss_cold, 2.2 uA at ff_cold, 34 uA at tt and 74 to 89 uA at the hot corners, where the
-catcher's knee is softest, so the review's aim of under 1 uA holds at ss_cold only.
+'0' bits reaches 0.30 V at ss_cold and 0.38 V at ss_hot, and on '1' bits -0.47 to -0.53 V. D2, one
+unit device, carries under 0.01 uA at the operating point at every corner. On '0' bits it carries
+up to 0.4 uA at ss_cold, 1.5 uA at ff_cold, 20 uA at tt and 41 to 50 uA at the hot corners, where
+the catcher's knee is softest, so the review's aim of under 1 uA holds at ss_cold only.
 
 Each drawn block has its own sign-off configuration, run by `make test` in the same clean-clone
 run: DRC 0 errors with the kit's KLayout deck (density and antenna rules not run), LVS match, and
@@ -110,59 +110,57 @@ one row on the block alone. doc/layout.md has the details.
 
 | block | area | own row | worst of tt, ss_hot, ff_cold | verdict |
 |---|---|---|---|---|
-| core (`signoff/core.toml`) | 0.209 mm2 | core_zt, at least 65 dBohm | 68.5 dBohm | SIGNOFF PASS, layout fault caught by LVS |
+| core (`signoff/core.toml`) | 0.222 mm2 | core_zt, at least 65 dBohm | 68.5 dBohm | SIGNOFF PASS, layout fault caught by LVS |
 | cml (`signoff/cml.toml`) | 0.0149 mm2 | cml_bw, at least 8 GHz | 35.5 GHz | SIGNOFF PASS |
 | dcloop (`signoff/dcloop.toml`) | 0.133 mm2 | dcloop_sink, at least 600 uA | 704.5 uA | SIGNOFF PASS |
 | bias (`signoff/bias.toml`) | 0.134 mm2 | vcc_ef, 1.45 to 1.55 V | 1.4951 V | SIGNOFF PASS |
 
-The blocks take 0.492 mm2 in all.
+The blocks take 0.505 mm2 in all.
 
 The three planted circuit faults are slips in spice/cml.sp, whose sizes and counts layout/cml.py
-reads, so `make layout` draws each slip into the extracted cml. In the clean-clone runs the tenfold
-smaller tail was caught by zt at every corner (59.9 to 66.4 dBohm), the tenfold degeneration by
-zt at ff_hot (73.0 dBohm), and the back-terminations drawn ten times too wide by eye_prbs15, the
-model's eye from block runs (22.4 to 40.7 mV). In the run of a23136e the degeneration's build
-stopped on a clash of the kit's PCell library between fault copies built side by side
-(doc/failures.md, Fault builds side by side); the run of c805950 built and caught all three. The
-model follows any slip whose response it can describe, so model_zt does not catch such a fault.
+reads, so `make layout` draws each slip into the extracted cml. In the clean-clone run of 9c52a2a
+the tenfold smaller tail was caught by zt at every corner (59.9 to 66.4 dBohm), the tenfold
+degeneration by zt at ff_hot (73.0 dBohm), and the back-terminations drawn ten times too wide by
+eye_prbs15, the model's eye from block runs (22.4 to 40.8 mV). The model follows any slip whose
+response it can describe, so model_zt does not catch such a fault.
 
-The eye at typical (from `make`) and the transimpedance at typical in both ranges and at three
-input means (from `make plots`), both on the four extracted blocks of the commit that carries
-them. The datasheet's plots (`make datasheet`) are in doc/datasheet.md.
+The eye at typical (from `make`) and the transimpedance at typical in both ranges and at three input
+means (from `make plots`), both on the four extracted blocks, drawn by benches/post.py from the eye
+and ac records at tt of the clean-clone run of 9c52a2a. The datasheet's plots (`make datasheet`) are
+in doc/datasheet.md.
 
 ![eye](doc/eye.png) ![transimpedance](doc/zt.png)
 
-Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. `.ci/run` on a clean clone of commit c805950, with
-an empty HOME, took 1891 s on 8 cores, used 163.6 core-minutes of CPU time, ended SIGNOFF PASS
-for all five configurations (the three circuit faults caught), and gave the figures above exactly.
-The earlier clean-clone run of a23136e, which the figures name, used 136.7 core-minutes for the
-same benches; it differs by the faults' runs and by how the benches shared the machine, so CPU
-time varies by about a fifth from run to run. pytest passes with OPENBLAS_CORETYPE set to
-Haswell, SkylakeX and Sandybridge in turn, and the model bench at tt prints the same bytes under
-the three (model_zt 0.506619 dB); CI sets no kernel.
+Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. `.ci/run` on a clean clone of commit 9c52a2a, with an
+empty HOME, took 1608 s on 8 cores, used 141.0 core-minutes of CPU time, and ended SIGNOFF PASS for
+all five configurations (the three circuit faults and the core's layout fault caught). CPU time also
+varies from run to run with how the benches share the machine. pytest passes with OPENBLAS_CORETYPE
+set to Haswell, SkylakeX and Sandybridge in turn, and the model bench at tt prints the same bytes
+under the three (model_zt 0.543647 dB, as in the CI run); CI sets no kernel.
 
-The time each bench took in the run of c805950 is listed below (`python3 doc/bench_times.py
+The time each bench took in the run of 9c52a2a is listed below (`python3 doc/bench_times.py
 build/signoff/itarix`). Each run of a bench is one single-threaded ngspice or Python process at a
 time, from its deck to its last file, with up to eight running at once.
 
 | bench | runs | seconds | per run |
 |---|---|---|---|
-| startup_ms | 5 | 2105 | 421 |
-| headroom | 5 | 1908 | 382 |
-| startup | 5 | 1481 | 296 |
-| duty | 5 | 754 | 151 |
-| stab | 5 | 679 | 136 |
-| sens | 5 | 561 | 112 |
-| eye | 5 | 292 | 58 |
-| offset | 30 | 251 | 8 |
-| stab_mid | 5 | 177 | 35 |
+| headroom | 5 | 2182 | 436 |
+| startup_ms | 5 | 1021 | 204 |
+| duty | 5 | 805 | 161 |
+| stab | 5 | 722 | 144 |
+| sens | 5 | 523 | 105 |
+| startup | 5 | 479 | 96 |
+| eye | 5 | 315 | 63 |
+| ramp | 5 | 310 | 62 |
+| offset | 30 | 287 | 10 |
+| stab_mid | 5 | 212 | 42 |
 | model | 5 | 148 | 30 |
-| ac | 5 | 88 | 18 |
-| noise | 5 | 49 | 10 |
-| power | 1 | 8 | 8 |
-| all | 86 | 8500 | |
+| ac | 5 | 84 | 17 |
+| noise | 5 | 40 | 8 |
+| power | 1 | 12 | 12 |
+| all | 91 | 7141 | |
 
-The rest of the 163.6 core-minutes went to the fault copies (384 s of wall time), the five
+The rest of the 141.0 core-minutes went to the fault copies (344 s of wall time), the five
 configurations' DRC, LVS and extraction, `make layout` and pytest.
 
 ## Where the circuit departs from the plan
@@ -173,20 +171,30 @@ Each departure from the architecture plan that a simulation forced (doc/failures
   duty 43.5 % at tt) or a 2 Vbe replica with an AGC (its lowest emitter level follows the X floor,
   not Vbe). The cascode base is vcas less 0.07 V through a matched hv-pmos follower pair (240 uA),
   and an npn floor on X (base vcas, collector vcc_ef) keeps the cascode out of saturation. The
-  dark-side clamp D2 is 2 unit devices and the light-side D1 8, because each schottky_nbl1 unit
-  brings its substrate pnp's modelled flicker noise. The follower's pull-down is 4.5 mA.
+  dark-side clamp D2 is one unit device and the light-side D1 eight. Each schottky_nbl1 unit
+  carries a substrate pnp whose base is its cathode, and the pnp's modelled flicker noise flows
+  into D2's cathode node, so the tia's port `clamp` takes D2's cathode: `in` in the signal stage
+  and the stage's own output in the dummy, whose D2 carries nothing. The follower's pull-down is
+  4.5 mA.
 - sym: the level lift is an hv-pmos source follower with an 8 pF bypass; a series RC across the
   collectors cancels the HBTs' self-heating gain step. A two-stage loop driving a pmos beside a
   190 ohm resistor holds the load node m, where the off collector sits, at the lifted dummy level
   ld plus 1.14 x (1.22 V - Vbe), taken from a divider on vcc_ef through a degenerated npn mirror,
-  so rppd's spread cancels and the loop regulates at every corner (R18); the lift's sources are
-  175 uA. The sym x cml gain does not follow rsil as R10 planned.
+  so rppd's spread cancels (R18); the lift's sources are 175 uA. Where that target lies above the
+  supply, at ss_cold and ss_hot and while the supply ramps up, a target limit (a pmos from m into
+  the loop's sense node, gated from a replica 40 mV below vdd) holds m about 0.15 V below vdd, so
+  the loop's Miller capacitor does not wind up at the rail. The loop's first stage runs at 160 uA
+  with 2 um input devices, for slew without more gain. The sym x cml gain does not follow rsil as
+  R10 planned.
 - cml and sym tails are hv-nmos unit mirrors, not npn mirrors (beta falls to 312 at ss_hot).
 - dcloop: the integrator's input pair is hv nmos (2000 um2 a device), not lv pmos, because the
   sensed common mode (vdd - 0.25 V) leaves no room for a pmos pair. The gain stage's load sinks
   twice the slew boost's current, so the acquisition from the dark has no wrong-way start.
 - bias: vcas is two Vbe plus ~0.19 V; vcc_ef is a regulator on a bandgap with a 1.5 mA floor load,
-  which holds its margin above 45 deg with the followers' current off the rail.
+  which holds its margin above 45 deg with the followers' current off the rail. The bandgap's
+  start-up node is kicked from vdd through 200 fF and holds the pass device on while the bandgap
+  starts, so vcc_ef follows a 1 us supply ramp (without it the bandgap started at 1.47 V in the
+  ramp at ss_cold, and the cml pair reached 1.80 V).
 - The drawn core's parasitics moved four values (doc/failures.md, Extracted core): a metal finger
   capacitor from in to sw in each stage (15 fF since the catcher) damps the tia loop's 3 GHz peak
   in the 3.5 Gb/s range; the X damping is Rda 330 um and Rdb 114.4 um of rsil, so the 1.9 Gb/s
@@ -220,6 +228,7 @@ Each departure from the architecture plan that a simulation forced (doc/failures
 | `make model` | build/itarix.osdi from model/itarix.va (OpenVAF) | yes, before sign-off |
 | `make layout` | each drawn block's build/NAME.gds, build/NAME_extracted.spice and build/NAME_lvs.sp, its picture doc/NAME_layout.png, and the floorplan doc/floorplan.png | yes, before sign-off |
 | `make corners` | each block's short benches at eight crossed corners, doc/crossed_corners.md's table | no |
+| `make ramps` | the ramp bench at supply ramps of 0.5, 0.7 and 10 us at the five corners, its table printed | no |
 | `make mismatch` | the offset's 30 seeds at ss_hot and ff_cold, doc/mismatch.md | no |
 | `make records` | the model's duty cycle and eye from 5 uApp to 1 mApp on PRBS15 and its BER bathtub at 20 uApp, doc/model_records.md | no |
 | `make datasheet` | the datasheet's plots (doc/ds_*.png) from the last sign-off run and doc/model_records.csv | no |
@@ -258,7 +267,7 @@ planted fault (`los_logic_fault`). Every locked row is met at the five corners.
 - `doc/datasheet.md`: the datasheet, with its plots from `make datasheet`.
 - `doc/results.md`: every figure per corner, generated by `doc/results.py` from the CI run.
 - `doc/model_records.md`: the model's long records (`make records`), generated by `benches/records.py`.
-- `doc/design_review.rst`: the review table, findings R1 to R25 and cases C1 to C3, each with what covers it.
+- `doc/design_review.rst`: the review table, findings R1 to R25 and cases C1 to C5, each with what covers it.
 - `doc/failures.md`: each design failure met, its cause and its fix, with every recorded attempt.
 - `doc/layout.md`: the four drawn blocks and the floorplan, their matching, DRC, LVS and extraction.
 - `doc/crossed_corners.md` and `doc/mismatch.md`: the runs outside CI, the eight crossed corners
@@ -267,4 +276,4 @@ planted fault (`los_logic_fault`). Every locked row is met at the five corners.
   Schottky model makes flicker noise from ngspice's default gmin leakage), `rshunt=5e10` and
   `abstol=1e-11` (operating-point convergence, every bench alike, set in `signoff/itarix.toml` and
   `signoff/core.toml`), and the tia's X floor npn with `selft=0`; the startup bench holds its
-  step to 25 ns; see doc/failures.md.
+  step to 50 ns, the startup_ms bench to 100 ns and the ramp bench to 1 ns; see doc/failures.md.

@@ -710,13 +710,15 @@ The plan's way to cut the long benches' CPU time was a longer step where the rec
   from 2.548 to 2.612 GHz and the noise at ff_cold to 455.5 nA (limit 450), since together they
   shape the tia loop's peaking; in the cml, dcloop and bias alone it left the figures unchanged
   and saved no time that a run on an idle machine could show. Not kept.
-
-- With the start-up kick of the supply-ramp fix (vcc_ef follows the supply), the startup bench's
-  step went from 25 to 50 ns and startup_ms's from 50 to 100 ns, and neither stalled at the five
-  corners (settle_us 138.83 us at ss_hot against 138.79 us, and 5.61 against 5.67 us). The
-  headroom bench's dark records at 50 ns outside the bursts still stopped at ss_cold (22.9 us,
-  the X floor npn), so they stay at 20 ns. The model's PRBS15 records in sens went from 5 to
-  20 ps: sensitivity moved by 0.003 uApp at most (tt, ff_cold).
+- With the ramp bench added, the clean-clone `.ci/run` of 761733e used 205.7 core-minutes, over
+  the 180. Shorter start-up records (300 us, and 200 us past the 1 ms ramp) and sens at 10 ps
+  brought the run of 840cbd6 to 193.1, still over. With the start-up kick of the supply-ramp fix
+  (vcc_ef follows the supply), the startup bench's step went from 25 to 50 ns and startup_ms's
+  from 50 to 100 ns, and neither stalled at the five corners (settle_us 138.83 us at ss_hot
+  against 138.79 us, and 5.61 against 5.67 us). The headroom bench's dark records at 50 ns
+  outside the bursts still stopped at ss_cold (22.9 us, the X floor npn), so they stay at 20 ns.
+  The model's PRBS15 records in sens went to 20 ps: sensitivity moved by 0.003 uApp at most (tt,
+  ff_cold). The run of 9c52a2a used 141.0 core-minutes.
 
 ## Fault builds side by side
 

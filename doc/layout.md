@@ -12,7 +12,7 @@ top's wire estimates in spice/itarix.sp.
 
 The floorplan shows the four blocks placed as they would be assembled, with the pads
 (`layout/floorplan.py`). The input pad sits beside the core's input end, and the cml beside the
-output pads. The blocks take 0.492 mm2 in all.
+output pads. The blocks take 0.505 mm2 in all.
 
 ![floorplan](floorplan.png)
 
@@ -35,13 +35,13 @@ The regions are placed as follows.
 | region | row | contents |
 |---|---|---|
 | input pair | T, middle | Q1 of both stages, Nx 5 halves in A B B A, a grounded Nx 5 end dummy each side |
-| clamps | T, above Q1 | schottky_nbl1 D1 and D2 of both stages, A B then A B; the dummy's 250 fF input capacitor above them |
+| clamps | T, above Q1 | schottky_nbl1 D1 (eight units) and D2 (one unit) of both stages, A B then A B, the dummy's D2 with both ends on its output; the dummy's 250 fF input capacitor above them |
 | catchers | T, above the clamps and beyond the end dummies | each stage's catcher npn between the D1 and Q1 stubs, its base resistor and X-to-base finger capacitor above it, and its sink npn with the emitter resistor beyond the input pair's end dummy |
 | feedback | T, left | Rf1 and Rf2 of both stages, each cut into four rsil bars, A B A B on alternate rows; the range switches above them, and right of the switches the in-to-sw finger capacitors |
-| symmetry stage | T, right | the dummy's low pass resistor, followers, lift sources, the pair as a cross-quad with its four degeneration halves, loads, shunt, thermal RC, common-mode loop |
+| symmetry stage | T, right | the dummy's low pass resistor, followers, lift sources, the pair as a cross-quad with its four degeneration halves, loads, shunt, thermal RC, the common-mode loop's amplifier a finger a unit, its sense resistors and npn mirror |
 | cascodes, followers | B, middle | Q3 Q2 of the signal stage, mirrored by Q2 Q3 of the dummy |
 | each stage | B, outward | X floor, RL, the X load mirror, the damping chains of seven and three rsil bars (X at their inner end), pull-down, bias, the cascode-base buffer and Rs |
-| sym tail | B, right | the tail mirror and its bias |
+| sym tail | B, right | the tail mirror and its bias, then the common-mode loop's target limit (replica, sink, limiting pmos and their resistors) |
 | capacitors | beyond T and B | the 1 pF tia capacitors, the 3 pF low pass, the sym's 8 pF, 7 pF, 4 pF and 1 pF capacitors |
 
 ### 1.2 Matching
@@ -81,8 +81,8 @@ Xsym_xqsa), and inner nets the schematic's path joined by `_` (xtia_x). The fing
 written as one device with m, since ngspice found no operating point at a 500 uA mean with 45
 pull-down fingers apart (doc/failures.md, Extracted core).
 
-The results below come from `make layout` and `signoff run signoff/core.toml` on 2026-12-20 on the
-tree of the commit that carries this page (the dark-side catcher and the sym loop of R18). The
+The results below come from `make layout` and `signoff run signoff/core.toml` on 2026-12-21 in the
+clean-clone run of `.ci/run` on commit 9c52a2a. The
 layout is compared with build/core_lvs.sp, the schematic of core, tia, dummy and sym less its
 finger capacitors (`Cm_*`), which are wiring to the extraction and ideal capacitors in the
 schematic (LVS refuses ideal elements). The core's schematic carries no wire estimates.
@@ -91,16 +91,16 @@ Capacitances are the extracted netlist's, summed by net.
 | item | result | run |
 |---|---|---|
 | DRC, kit KLayout deck | 0 errors (density rules not run, no antenna check) | signoff run, drc |
-| LVS, kit KLayout deck | 113 devices and 13 ports match | signoff run, lvs |
-| wiring capacitance | 2747 fF (Magic finds 3129 fF, the rest on device bodies) | signoff run, pex |
-| core area | 647.1 x 323.1 um, 0.209 mm2, tap ring included | signoff run |
-| in, in_d | 51.8 fF and 64.5 fF, of which 15.1 and 14.9 fF are the finger capacitors to sw | layout/extract.py |
-| X, signal and dummy | 180.9 fF and 188.4 fF, of which 142 fF each is the finger capacitor to the catcher's base | layout/extract.py |
-| out (vs), signal | 196 fF | layout/extract.py |
-| core_zt at tt, ss_hot, ff_cold | 68.5 to 71.9 dBohm (at least 65) | signoff run, spec |
+| LVS, kit KLayout deck | 118 devices and 13 ports match | signoff run, lvs |
+| wiring capacitance | 2973 fF (Magic finds 3365 fF, the rest on device bodies) | signoff run, pex |
+| core area | 680.5 x 326.3 um, 0.222 mm2, tap ring included | signoff run |
+| in, in_d | 50.9 fF and 59.5 fF, of which 15.1 and 14.9 fF are the finger capacitors to sw | layout/extract.py |
+| X, signal and dummy | 181.0 fF and 186.1 fF, of which 142 fF each is the finger capacitor to the catcher's base | layout/extract.py |
+| out (vs), signal | 194 fF | layout/extract.py |
+| core_zt at tt, ss_hot, ff_cold | 68.5 to 72.0 dBohm (at least 65) | signoff run, spec |
 | planted fault layout_rf_swap | caught by lvs | signoff run, faults |
 
-The in and in_d tracks are each 100.3 um long. About 60 fF of vs is the Metal5 bottom plate of the
+The in and in_d tracks are each 94.3 um long. About 60 fF of vs is the Metal5 bottom plate of the
 8 pF lift bypass.
 
 ## 2. Output buffer
@@ -131,21 +131,21 @@ default), and `layout/extract.py` writes them as XMt with m=100. signoff's LVS m
 devices, so XMt's m=100 in spice/cml.sp matches as written. The end dummies have every terminal
 on gnd and are dropped by the comparison.
 
-The results below come from `make layout`, `signoff run signoff/cml.toml` and
-`signoff sim signoff/itarix.toml ac --corner tt` on 2026-12-20 on the tree of the commit that
-carries this page. The wire estimates to the pads (Cw_op, Cw_on, 15 fF each) are now in
+The results below come from `make layout`, `signoff run signoff/cml.toml` and the ac bench of
+`signoff run signoff/itarix.toml`, on 2026-12-21 in the clean-clone run of `.ci/run` on commit
+9c52a2a. The wire estimates to the pads (Cw_op, Cw_on, 15 fF each) are now in
 spice/itarix.sp.
 
 | item | result | run |
 |---|---|---|
 | DRC, kit KLayout deck | 0 errors (density rules not run, no antenna check) | signoff run, drc |
-| LVS | match, 8 devices after merging and 7 ports | signoff run, lvs |
+| LVS | 10 devices and 7 ports match | signoff run, lvs |
 | wiring capacitance | 606 fF (Magic finds 613 fF) | signoff run, pex |
 | cml area | 244.1 x 60.8 um, tap ring included; 14945 um2 by signoff | signoff run, goals |
 | outp, outn | 105 fF and 107 fF, of which 46 and 39 fF to the own side's emitter | layout/extract.py |
 | inp, inn | 17 fF and 18 fF | layout/extract.py |
 | cml_bw at tt, ss_hot, ff_cold | 38.4, 35.5 and 41.6 GHz (at least 8), midband gain 2.78, 2.39 and 3.44 | signoff run, spec |
-| zt and bw of the preamp at tt, core and cml extracted | 79.10 dBohm and 3.69 GHz | signoff sim, ac |
+| zt and bw of the preamp at tt, every block extracted | 79.10 dBohm and 3.74 GHz | signoff run, ac |
 
 The cml_gain bench drives the buffer from an ideal source at vdd - 0.472 V, the common mode of
 sp and sn in the extracted core's own bench at tt (2.028 V), with 100 uA into ibn and 50 ohm from
@@ -211,8 +211,9 @@ because the kit allows at most 5625 um2 a MIM (MIM.g). The regulator loads, the 
 and amplifier loads, the start-up pull-up and the inverter follow, then the pmos mirror as one row
 of 40 units of 10/2 um with a dummy at each end. Row B holds the resistors as single rppd bars
 stacked below the channel, the bandgap's npn cluster, the two amplifiers' nmos pairs side by side,
-and the nmos mirror as one row of 16 units of 4/2 um with end dummies. The other MIMs (XCc, XCcas,
-XCbg, XCgg) are placed in a row beyond row T.
+and the nmos mirror as one row of 16 units of 4/2 um with end dummies. The start-up devices (XMsi,
+XMsu and XMpu) sit beside the amplifiers' pairs. The other MIMs (XCc, XCcas, XCbg, XCgg and the
+start-up kick XCsu) are placed in a row beyond row T.
 
 The bandgap's 8:1 ratio is a 3 x 3 cluster of Nx 1 npn13G2 units, XQg1 in the middle and the eight
 XQg2 units round it, so a linear gradient in either direction moves both sides alike. The schematic
@@ -234,16 +235,16 @@ finger and unit as its own device. The sign-off's netgen merges parallel devices
 units drawn apart match the schematic's m, and the shorted end dummies are dropped. `layout/extract.py`
 merges them into one device with m for the simulated netlist.
 
-The results below come from `make layout` and `signoff run signoff/bias.toml` on the tree of the
-commit that carries this section. The row's figure is the operating point of the extracted block
-in layout/bias_ref.sp (100 uA into ibias, mirror outputs held at 0.9 V, 30 uA drawn from vcas as
-the two tia stages' cascode-base dividers draw it, 12 mA from vcc_ef).
+The results below come from `make layout` and `signoff run signoff/bias.toml` on 2026-12-21 in the
+clean-clone run of `.ci/run` on commit 9c52a2a. The row's figure is the operating point of the
+extracted block in layout/bias_ref.sp (100 uA into ibias, mirror outputs held at 0.9 V, 30 uA drawn
+from vcas as the two tia stages' cascode-base dividers draw it, 12 mA from vcc_ef).
 
 | item | result | run |
 |---|---|---|
 | DRC, kit KLayout deck | 0 errors (density rules not run, no antenna check) | signoff run, drc |
-| LVS | 51 devices and 12 ports match | signoff run, lvs |
-| wiring capacitance | 1698 fF (Magic finds 1759 fF, the rest on device bodies) | signoff run, pex |
+| LVS | 53 devices and 12 ports match | signoff run, lvs |
+| wiring capacitance | 1728 fF (Magic finds 1789 fF, the rest on device bodies) | signoff run, pex |
 | bias area | 431.8 x 310.2 um, 0.134 mm2, tap ring included | signoff run |
 | vcc_ef at tt, ss_hot, ff_cold | 1.4981, 1.5046, 1.4951 V (1.45 to 1.55 V) | signoff run, spec |
 | vcas at tt, ss_hot, ff_cold | 1.795, 1.723, 1.886 V | signoff run, spec |
