@@ -113,8 +113,7 @@ def copies(subckt, device):
 
 def wl(subckt, device):
     """A MOS's total width (m copies side by side) and its length."""
-    copies = float(SCHEMATIC.get(subckt, {}).get(device, {}).get("m", "1"))
-    return size(subckt, device, "w") * copies, size(subckt, device, "l")
+    return size(subckt, device, "w") * copies(subckt, device), size(subckt, device, "l")
 
 
 # --- PCells -----------------------------------------------------------------
