@@ -258,7 +258,7 @@ below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as
      - met
    * - R14
      - vce at ff_hot 1.443 V (the sym pair); duty at ss_cold 52.4 %; the sym loop regulates at
-       tt and the fast corners, and its target limit holds the load node at the slow ones (R18)
+       every corner, at the slow ones with its target limit conducting (R18)
      - met
    * - R15
      - clamps as Nx 1 units with m; LVS of the core matches (signoff/core.toml), and every row runs

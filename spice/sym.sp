@@ -54,10 +54,11 @@ XPcb mb ma vdd vdd sg13_hv_pmos w=4u l=1u m=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XPcs cmg mb vdd vdd sg13_hv_pmos w=4u l=1u m=10 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 100 uA second stage
 XMcl cmg ibn gnd gnd sg13_hv_nmos w=2.5u l=1u m=2 as=0.75p ad=0.75p ps=6.1u pd=6.1u
 
-* target limit: while ld + shift lies above the supply (a supply ramp, and the ss corners) XPlim
-* lifts kms as m nears vdd - 40 mV, so the loop holds m there instead of winding its Miller
-* capacitor up at the rail. It carries nothing at the tt and ff operating points. XRs softens
-* its knee: without it the operating point at a 500 uA mean did not converge.
+* target limit: XPlim lifts kms as m nears vdd, so while ld + shift lies above the supply (a
+* supply ramp) the loop holds m below the rail instead of winding its Miller capacitor up there.
+* Its knee is soft: at the ss corners, where the target sits 0.08 to 0.12 V below vdd, it carries
+* about 3 uA and holds m 0.18 to 0.23 V below vdd; at tt 0.3 uA, at the ff corners none. XRs
+* softens it further: without it the operating point at a 500 uA mean did not converge.
 XPld gl gl rd vdd sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; replica of one XPlim unit at 2 uA
 XRd  vdd rd gnd rppd w=0.5u l=77u ; 40 kohm: 80 mV, less XRs's 40 mV at 16 uA
 XNld gl ibn gnd gnd sg13_hv_nmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 2 uA

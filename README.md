@@ -49,7 +49,7 @@ datasheet is doc/datasheet.md.
 |---|---|
 | `spice/tia.sp` | npn13G2 common-emitter input (two Nx 5 halves), cascode with a buffered base, npn floor on X, emitter follower on the 1.5 V vcc_ef rail, rsil Rf with an hv-nmos range switch, antiparallel schottky_nbl1 clamps as unit devices (8 and 1), dark-side catcher (npn follower from X less about 0.3 V into `in`) |
 | `spice/dummy.sp` | one tia with a 250 fF cap_cmim on its input and a ~20 MHz rppd/cap_cmim low pass on its output; its dark-side clamp sits idle on its output |
-| `spice/sym.sp` | hv-pmos level lift, degenerated npn pair as a cross-quad, load node held by a loop at the lifted dummy level plus a bandgap-referred shift, and below vdd by a target limit, hv-pmos range shunt |
+| `spice/sym.sp` | hv-pmos level lift, degenerated npn pair as a cross-quad, load node held by a loop at the lifted dummy level plus a bandgap-referred shift and kept below vdd by a target limit, hv-pmos range shunt |
 | `spice/cml.sp` | degenerated npn pair, 10 mA tail, 50 ohm rppd back-terminations |
 | `spice/dcloop.sp` | sense RC, two-stage MOS gm-C integrator (40 pF cap_cmim), trim and signal sink, slew-boost start-up aid |
 | `spice/bias.sp` | mirrors of the bench's 100 uA, vcas, 1.5 V vcc_ef regulator on a bandgap with a start-up that follows a fast supply ramp, hv inverter for rate_b |
@@ -63,8 +63,10 @@ compares the Verilog-A model, whose parameters come from block runs at each corn
 preamp's transistors, and sensitivity and eye_prbs15 are figures of that model. The figures come
 from `signoff run signoff/itarix.toml` on 2026-12-21 in the clean-clone run of `.ci/run` on commit
 9c52a2a (ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt). The commits
-after it change documents and a table label in benches/records.py, not a circuit, bench or model.
-The worst corner of each row is given; doc/results.md has every corner, and the datasheet
+after it change documents, comments and a table label in benches/records.py, write the ramp bench's
+save list once and have layout/draw.py's wl() take its count from copies(); `make layout` then
+writes the same extracted netlists byte for byte, and the ramp bench at ss_cold prints the same
+figures. The worst corner of each row is given; doc/results.md has every corner, and the datasheet
 (doc/datasheet.md) gives each figure as min, typ and max with its source.
 
 | row | limit | worst | corner | state |
@@ -180,10 +182,12 @@ Each departure from the architecture plan that a simulation forced (doc/failures
   collectors cancels the HBTs' self-heating gain step. A two-stage loop driving a pmos beside a
   190 ohm resistor holds the load node m, where the off collector sits, at the lifted dummy level
   ld plus 1.14 x (1.22 V - Vbe), taken from a divider on vcc_ef through a degenerated npn mirror,
-  so rppd's spread cancels (R18); the lift's sources are 175 uA. Where that target lies above the
-  supply, at ss_cold and ss_hot and while the supply ramps up, a target limit (a pmos from m into
-  the loop's sense node, gated from a replica 40 mV below vdd) holds m about 0.15 V below vdd, so
-  the loop's Miller capacitor does not wind up at the rail. The loop's first stage runs at 160 uA
+  so rppd's spread cancels (R18); the lift's sources are 175 uA. A target limit (a pmos from m into the
+  loop's sense node, gated from a replica below vdd) holds m below the rail while the supply ramps
+  up and the target lies above it, so the loop's Miller capacitor does not wind up there. Its knee
+  is soft: at the ss corners, where the target sits close below vdd, it also conducts at the
+  operating point and holds m somewhat below the target; at tt and the ff corners it carries next
+  to nothing. The loop's first stage runs at 160 uA
   with 2 um input devices, for slew without more gain. The sym x cml gain does not follow rsil as
   R10 planned.
 - cml and sym tails are hv-nmos unit mirrors, not npn mirrors (beta falls to 312 at ss_hot).

@@ -94,11 +94,12 @@ The five corners combine process, supply and temperature as follows.
 ## 4. Electrical characteristics
 
 The figures come from `signoff run signoff/itarix.toml` on 2026-12-21, the run that `.ci/run` made
-on a clean clone of commit 9c52a2a, whose circuits, benches and model this datasheet's commit
-carries unchanged. Typ is tt, and min and max are taken over the five corners, with the corner in
-parentheses. In the source column, extracted means the four drawn blocks (core, cml, dcloop and
-bias) as extracted from their layouts, joined by the top's wire estimates, and model means the
-Verilog-A model. The last column gives the row of doc/results.md, which has every corner.
+on a clean clone of commit 9c52a2a, whose netlists, benches and model this datasheet's commit
+carries with the same figures (README, Results). Typ is tt, and min and max are taken over the five
+corners, with the corner in parentheses. In the source column, extracted means the four drawn blocks
+(core, cml, dcloop and bias) as extracted from their layouts, joined by the top's wire estimates,
+and model means the Verilog-A model. The last column gives the row of doc/results.md, which has
+every corner.
 
 ### 4.1 3.5 Gb/s range
 
@@ -199,8 +200,8 @@ crossing, in both ranges, in the run of section 4. The margins are listed below.
 | sym common-mode loop (deg) | 250 uA mean                                 | 72.4 (ss_cold) | 90.1 | 92.1 (ff_hot)  | at least 45 | symcm_stability_mid |
 
 Every case of the sym common-mode loop's rows has a unity crossing to judge. At ss_hot and ss_cold,
-where the loop's target for the load node lies above the supply, the target limit holds the node
-about 0.15 V below vdd and the loop is judged there.
+where the loop's target for the load node sits close below the supply, its target limit conducts
+at the operating point and holds the node somewhat below the target, and the loop is judged there.
 
 Start-up is timed in the dark from a supply ramp, with the 100 uA bias current present from the
 start of the ramp, until outp - outn stays within 1 mV of its dark operating point. The slower of
