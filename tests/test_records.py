@@ -109,3 +109,10 @@ def test_levels_csv_keeps_its_header_and_writes_failures_as_nan(records):
 
     text = records.levels_csv([(6e-6, Found, 50.05, ""), (1e-3, None, None, "ngspice failed")])
     assert text.splitlines() == ["ipp_uapp,duty_pct,eye_mv", "6,50.0500,53.1000", "1000,nan,nan"]
+
+
+def test_frequencies_are_written_in_their_largest_unit(records):
+    assert records.hertz(100.0) == "100 Hz"
+    assert records.hertz(997.6e3) == "997.6 kHz"
+    assert records.hertz(1e6) == "1 MHz"
+    assert records.hertz(5e9) == "5 GHz"
