@@ -14,7 +14,8 @@ Itarix headroom: the largest collector-emitter voltage of any npn13G2
 * post.py fails on a missing node. Core nets are listed under both names, the schematic's
 * (xdut.xcore.xtia.x) and the extracted core's flat one (xdut.xcore.xtia_x). ngspice saves the one
 * the netlist holds, because signoff renames no net below the top instance.
-save v(rate_s) v(in) v(outn) v(outp) v(vdd) v(xdut.in_d) v(xdut.sn) v(xdut.sp) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xbias.ga) v(xdut.xbias.gr1) v(xdut.xbias.gr2) v(xdut.xbias.qc) v(xdut.xbias.qt) v(xdut.xcml.ea) v(xdut.xcml.eb) v(xdut.xcore.vs) v(xdut.xcore.xdum.od) v(xdut.xcore.xdum.xt.c1) v(xdut.xcore.xdum.xt.vb2) v(xdut.xcore.xdum.xt.x) v(xdut.xcore.xsym.eda) v(xdut.xcore.xsym.edb) v(xdut.xcore.xsym.esa) v(xdut.xcore.xsym.esb) v(xdut.xcore.xsym.ld) v(xdut.xcore.xsym.ls) v(xdut.xcore.xtia.c1) v(xdut.xcore.xtia.vb2) v(xdut.xcore.xtia.x) v(xdut.xloop.vint) v(xdut.xloop.dsk) v(xdut.xcore.xdum_od) v(xdut.xcore.xdum_xt_c1) v(xdut.xcore.xdum_xt_vb2) v(xdut.xcore.xdum_xt_x) v(xdut.xcore.xsym_eda) v(xdut.xcore.xsym_edb) v(xdut.xcore.xsym_esa) v(xdut.xcore.xsym_esb) v(xdut.xcore.xsym_ld) v(xdut.xcore.xsym_ls) v(xdut.xcore.xtia_c1) v(xdut.xcore.xtia_vb2) v(xdut.xcore.xtia_x) v(xdut.xcore.xsym.kms) v(xdut.xcore.xsym.kx) v(xdut.xcore.xsym.ex) v(xdut.xcore.xsym.ey) v(xdut.xcore.xsym.kc) v(xdut.xcore.xsym_kms) v(xdut.xcore.xsym_kx) v(xdut.xcore.xsym_ex) v(xdut.xcore.xsym_ey) v(xdut.xcore.xsym_kc) v(xdut.xcore.xtia.cb) v(xdut.xcore.xdum.xt.cb) v(xdut.xcore.xtia_cb) v(xdut.xcore.xdum_xt_cb) v(xdut.xcore.xtia.xd2.1) v(xdut.xcore.xtia_xd2.1) v(xdut.xcore.xtia.es) v(xdut.xcore.xdum.xt.es) v(xdut.xcore.xtia_es) v(xdut.xcore.xdum_xt_es)
+set nodes = ( v(rate_s) v(in) v(outn) v(outp) v(vdd) v(xdut.in_d) v(xdut.sn) v(xdut.sp) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xbias.ga) v(xdut.xbias.gr1) v(xdut.xbias.gr2) v(xdut.xbias.qc) v(xdut.xbias.qt) v(xdut.xcml.ea) v(xdut.xcml.eb) v(xdut.xcore.vs) v(xdut.xcore.xdum.od) v(xdut.xcore.xdum.xt.c1) v(xdut.xcore.xdum.xt.vb2) v(xdut.xcore.xdum.xt.x) v(xdut.xcore.xsym.eda) v(xdut.xcore.xsym.edb) v(xdut.xcore.xsym.esa) v(xdut.xcore.xsym.esb) v(xdut.xcore.xsym.ld) v(xdut.xcore.xsym.ls) v(xdut.xcore.xtia.c1) v(xdut.xcore.xtia.vb2) v(xdut.xcore.xtia.x) v(xdut.xloop.vint) v(xdut.xloop.dsk) v(xdut.xcore.xdum_od) v(xdut.xcore.xdum_xt_c1) v(xdut.xcore.xdum_xt_vb2) v(xdut.xcore.xdum_xt_x) v(xdut.xcore.xsym_eda) v(xdut.xcore.xsym_edb) v(xdut.xcore.xsym_esa) v(xdut.xcore.xsym_esb) v(xdut.xcore.xsym_ld) v(xdut.xcore.xsym_ls) v(xdut.xcore.xtia_c1) v(xdut.xcore.xtia_vb2) v(xdut.xcore.xtia_x) v(xdut.xcore.xsym.kms) v(xdut.xcore.xsym.kx) v(xdut.xcore.xsym.ex) v(xdut.xcore.xsym.ey) v(xdut.xcore.xsym.kc) v(xdut.xcore.xsym_kms) v(xdut.xcore.xsym_kx) v(xdut.xcore.xsym_ex) v(xdut.xcore.xsym_ey) v(xdut.xcore.xsym_kc) v(xdut.xcore.xtia.cb) v(xdut.xcore.xdum.xt.cb) v(xdut.xcore.xtia_cb) v(xdut.xcore.xdum_xt_cb) v(xdut.xcore.xtia.xd2.1) v(xdut.xcore.xtia_xd2.1) v(xdut.xcore.xtia.es) v(xdut.xcore.xdum.xt.es) v(xdut.xcore.xtia_es) v(xdut.xcore.xdum_xt_es) )
+save $nodes
 set filetype=binary
 op
 let vr = v(rate_s)
@@ -25,7 +26,7 @@ set vrs = "$&vr"
 tran 2p 11n 0 10p
 write hr_mean_r35.raw
 reset
-save v(rate_s) v(in) v(outn) v(outp) v(vdd) v(xdut.in_d) v(xdut.sn) v(xdut.sp) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xbias.ga) v(xdut.xbias.gr1) v(xdut.xbias.gr2) v(xdut.xbias.qc) v(xdut.xbias.qt) v(xdut.xcml.ea) v(xdut.xcml.eb) v(xdut.xcore.vs) v(xdut.xcore.xdum.od) v(xdut.xcore.xdum.xt.c1) v(xdut.xcore.xdum.xt.vb2) v(xdut.xcore.xdum.xt.x) v(xdut.xcore.xsym.eda) v(xdut.xcore.xsym.edb) v(xdut.xcore.xsym.esa) v(xdut.xcore.xsym.esb) v(xdut.xcore.xsym.ld) v(xdut.xcore.xsym.ls) v(xdut.xcore.xtia.c1) v(xdut.xcore.xtia.vb2) v(xdut.xcore.xtia.x) v(xdut.xloop.vint) v(xdut.xloop.dsk) v(xdut.xcore.xdum_od) v(xdut.xcore.xdum_xt_c1) v(xdut.xcore.xdum_xt_vb2) v(xdut.xcore.xdum_xt_x) v(xdut.xcore.xsym_eda) v(xdut.xcore.xsym_edb) v(xdut.xcore.xsym_esa) v(xdut.xcore.xsym_esb) v(xdut.xcore.xsym_ld) v(xdut.xcore.xsym_ls) v(xdut.xcore.xtia_c1) v(xdut.xcore.xtia_vb2) v(xdut.xcore.xtia_x) v(xdut.xcore.xsym.kms) v(xdut.xcore.xsym.kx) v(xdut.xcore.xsym.ex) v(xdut.xcore.xsym.ey) v(xdut.xcore.xsym.kc) v(xdut.xcore.xsym_kms) v(xdut.xcore.xsym_kx) v(xdut.xcore.xsym_ex) v(xdut.xcore.xsym_ey) v(xdut.xcore.xsym_kc) v(xdut.xcore.xtia.cb) v(xdut.xcore.xdum.xt.cb) v(xdut.xcore.xtia_cb) v(xdut.xcore.xdum_xt_cb) v(xdut.xcore.xtia.xd2.1) v(xdut.xcore.xtia_xd2.1) v(xdut.xcore.xtia.es) v(xdut.xcore.xdum.xt.es) v(xdut.xcore.xtia_es) v(xdut.xcore.xdum_xt_es)
+save $nodes
 alter vrate dc = 0
 tran 2p 11n 0 10p
 write hr_mean_r19.raw
@@ -36,12 +37,12 @@ write hr_mean_r19.raw
 * operating point did not converge at ss_cold.
 alterparam dark_start=1
 reset
-save v(rate_s) v(in) v(outn) v(outp) v(vdd) v(xdut.in_d) v(xdut.sn) v(xdut.sp) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xbias.ga) v(xdut.xbias.gr1) v(xdut.xbias.gr2) v(xdut.xbias.qc) v(xdut.xbias.qt) v(xdut.xcml.ea) v(xdut.xcml.eb) v(xdut.xcore.vs) v(xdut.xcore.xdum.od) v(xdut.xcore.xdum.xt.c1) v(xdut.xcore.xdum.xt.vb2) v(xdut.xcore.xdum.xt.x) v(xdut.xcore.xsym.eda) v(xdut.xcore.xsym.edb) v(xdut.xcore.xsym.esa) v(xdut.xcore.xsym.esb) v(xdut.xcore.xsym.ld) v(xdut.xcore.xsym.ls) v(xdut.xcore.xtia.c1) v(xdut.xcore.xtia.vb2) v(xdut.xcore.xtia.x) v(xdut.xloop.vint) v(xdut.xloop.dsk) v(xdut.xcore.xdum_od) v(xdut.xcore.xdum_xt_c1) v(xdut.xcore.xdum_xt_vb2) v(xdut.xcore.xdum_xt_x) v(xdut.xcore.xsym_eda) v(xdut.xcore.xsym_edb) v(xdut.xcore.xsym_esa) v(xdut.xcore.xsym_esb) v(xdut.xcore.xsym_ld) v(xdut.xcore.xsym_ls) v(xdut.xcore.xtia_c1) v(xdut.xcore.xtia_vb2) v(xdut.xcore.xtia_x) v(xdut.xcore.xsym.kms) v(xdut.xcore.xsym.kx) v(xdut.xcore.xsym.ex) v(xdut.xcore.xsym.ey) v(xdut.xcore.xsym.kc) v(xdut.xcore.xsym_kms) v(xdut.xcore.xsym_kx) v(xdut.xcore.xsym_ex) v(xdut.xcore.xsym_ey) v(xdut.xcore.xsym_kc) v(xdut.xcore.xtia.cb) v(xdut.xcore.xdum.xt.cb) v(xdut.xcore.xtia_cb) v(xdut.xcore.xdum_xt_cb) v(xdut.xcore.xtia.xd2.1) v(xdut.xcore.xtia_xd2.1) v(xdut.xcore.xtia.es) v(xdut.xcore.xdum.xt.es) v(xdut.xcore.xtia_es) v(xdut.xcore.xdum_xt_es)
+save $nodes
 alter vrate dc = $vrs
 tran 2p 40.02u 0 20n
 write hr_dark_r35.raw
 reset
-save v(rate_s) v(in) v(outn) v(outp) v(vdd) v(xdut.in_d) v(xdut.sn) v(xdut.sp) v(xdut.vcas) v(xdut.vcc_ef) v(xdut.xbias.ga) v(xdut.xbias.gr1) v(xdut.xbias.gr2) v(xdut.xbias.qc) v(xdut.xbias.qt) v(xdut.xcml.ea) v(xdut.xcml.eb) v(xdut.xcore.vs) v(xdut.xcore.xdum.od) v(xdut.xcore.xdum.xt.c1) v(xdut.xcore.xdum.xt.vb2) v(xdut.xcore.xdum.xt.x) v(xdut.xcore.xsym.eda) v(xdut.xcore.xsym.edb) v(xdut.xcore.xsym.esa) v(xdut.xcore.xsym.esb) v(xdut.xcore.xsym.ld) v(xdut.xcore.xsym.ls) v(xdut.xcore.xtia.c1) v(xdut.xcore.xtia.vb2) v(xdut.xcore.xtia.x) v(xdut.xloop.vint) v(xdut.xloop.dsk) v(xdut.xcore.xdum_od) v(xdut.xcore.xdum_xt_c1) v(xdut.xcore.xdum_xt_vb2) v(xdut.xcore.xdum_xt_x) v(xdut.xcore.xsym_eda) v(xdut.xcore.xsym_edb) v(xdut.xcore.xsym_esa) v(xdut.xcore.xsym_esb) v(xdut.xcore.xsym_ld) v(xdut.xcore.xsym_ls) v(xdut.xcore.xtia_c1) v(xdut.xcore.xtia_vb2) v(xdut.xcore.xtia_x) v(xdut.xcore.xsym.kms) v(xdut.xcore.xsym.kx) v(xdut.xcore.xsym.ex) v(xdut.xcore.xsym.ey) v(xdut.xcore.xsym.kc) v(xdut.xcore.xsym_kms) v(xdut.xcore.xsym_kx) v(xdut.xcore.xsym_ex) v(xdut.xcore.xsym_ey) v(xdut.xcore.xsym_kc) v(xdut.xcore.xtia.cb) v(xdut.xcore.xdum.xt.cb) v(xdut.xcore.xtia_cb) v(xdut.xcore.xdum_xt_cb) v(xdut.xcore.xtia.xd2.1) v(xdut.xcore.xtia_xd2.1) v(xdut.xcore.xtia.es) v(xdut.xcore.xdum.xt.es) v(xdut.xcore.xtia_es) v(xdut.xcore.xdum_xt_es)
+save $nodes
 alter vrate dc = 0
 tran 2p 40.02u 0 20n
 write hr_dark_r19.raw
