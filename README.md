@@ -63,11 +63,12 @@ compares the Verilog-A model, whose parameters come from block runs at each corn
 preamp's transistors, and sensitivity and eye_prbs15 are figures of that model. The figures come
 from `signoff run signoff/itarix.toml` on 2026-12-21 in the clean-clone run of `.ci/run` on commit
 9c52a2a (ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt). The commits
-after it change documents, comments and a table label in benches/records.py, write the ramp bench's
-save list once and have layout/draw.py's wl() take its count from copies(); `make layout` then
-writes the same extracted netlists byte for byte, and the ramp bench at ss_cold prints the same
-figures. The worst corner of each row is given; doc/results.md has every corner, and the datasheet
-(doc/datasheet.md) gives each figure as min, typ and max with its source.
+after it change documents and comments, have benches/records.py take its noise label from the model
+bench's band, write the ramp and headroom benches' save lists once, and have layout/draw.py's wl()
+take its count from copies(); `make layout` then writes the same extracted netlists byte for byte,
+and the ramp and headroom benches at ss_cold print the same figures. The worst corner of each row is
+given; doc/results.md has every corner, and the datasheet (doc/datasheet.md) gives each figure as
+min, typ and max with its source.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
