@@ -9,7 +9,7 @@ CORNER ?= tt
 
 CROSSED := ss_hot_hv,ss_cold_hv,ff_hot_lv,ff_cold_lv,ff_hot_rcw,ff_cold_rcw,ss_hot_rcb,ss_cold_rcb
 
-.PHONY: all includes model eye plots datasheet test pytest signoff layout sim corners ramps mismatch records clean
+.PHONY: all includes model eye plots datasheet test pytest latchup signoff layout sim corners ramps mismatch records clean
 
 all: eye
 
@@ -39,7 +39,7 @@ plots: eye
 datasheet:
 	$(PYTHON) doc/datasheet.py --run build/signoff/itarix --records doc/model_records.csv --out doc
 
-test: pytest signoff
+test: pytest latchup signoff
 
 pytest: includes
 	$(PYTHON) -m pytest -q tests
@@ -57,6 +57,11 @@ PARTS_dcloop := spice/dcloop.sp
 PARTS_bias := spice/bias.sp
 
 layout: $(foreach b,$(DRAWN),build/$(b)_extracted.spice build/$(b)_lvs.sp) doc/floorplan.png
+
+# Latch-up rule LU.b on each part of every drawn block's N+Activ: the kit's deck, which the
+# sign-off runs, passes a shape that reaches a tie's 20 um at any point (layout/latchup.py)
+latchup: layout
+	$(KLAYOUT) -rd blocks="$(DRAWN)" -r layout/latchup.py
 
 doc/floorplan.png: layout/floorplan.py $(foreach b,$(DRAWN),build/$(b).gds)
 	@mkdir -p build/tmp/floorplan
