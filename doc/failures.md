@@ -713,12 +713,26 @@ The plan's way to cut the long benches' CPU time was a longer step where the rec
 - With the ramp bench added, the clean-clone `.ci/run` of 761733e used 205.7 core-minutes, over
   the 180. Shorter start-up records (300 us, and 200 us past the 1 ms ramp) and sens at 10 ps
   brought the run of 840cbd6 to 193.1, still over. With the start-up kick of the supply-ramp fix
-  (vcc_ef follows the supply), the startup bench's step went from 25 to 50 ns and startup_ms's
-  from 50 to 100 ns, and neither stalled at the five corners (settle_us 138.83 us at ss_hot
-  against 138.79 us, and 5.61 against 5.67 us). The headroom bench's dark records at 50 ns
-  outside the bursts still stopped at ss_cold (22.9 us, the X floor npn), so they stay at 20 ns.
-  The model's PRBS15 records in sens went to 20 ps: sensitivity moved by 0.003 uApp at most (tt,
-  ff_cold). The run of 9c52a2a used 141.0 core-minutes.
+  (vcc_ef follows the supply), the startup bench's step went from 25 to 50 ns, and it did not
+  stall at the five corners (settle_us 138.83 us at ss_hot against 138.79 us). startup_ms at
+  100 ns passed the run of 9c52a2a (5.61 against 5.67 us), but with the substrate tie rows of
+  f21dc26 (see Latch-up below) its 1.9 Gb/s record at ff_cold stopped 672.7 us into the ramp (the
+  X floor npn, in the clean-clone run of f21dc26), so startup_ms stays at 50 ns (5.67 us at ss_hot,
+  all five corners run). The headroom bench's dark records at 50 ns outside the bursts still
+  stopped at ss_cold (22.9 us, the X floor npn), so they stay at 20 ns. The model's PRBS15
+  records in sens went to 20 ps: sensitivity moved by 0.003 uApp at most (tt, ff_cold).
+
+## Latch-up: long nmos beyond a substrate tie's reach
+
+Seen: the kit's rule LU.b, read on each part of N+Activ outside NWell, found five parts beyond
+20 um of a substrate tie: in the core the follower pull-downs XMpd of both tia stages (37.7 um
+long) and the sym tail XMt (61.0 um), in the dcloop the two halves of the OTA tail diode XNx
+(62.6 and 73.0 um), up to 39 um from a tie. Cause: each MOS had one body tap, at its left end;
+the kit's DRC deck, which the sign-off runs, keeps a shape whole when any point of it lies within
+a tie's 20 um, so it passed them. Fix: a row of substrate ties along the far side of every nmos
+whose fingers span more than 15 um (layout/draw.py), which also lands along the cml's two tail
+halves, and layout/latchup.py, which checks each part in `make test` (farthest part 14.0 um, in
+the dcloop).
 
 ## Fault builds side by side
 

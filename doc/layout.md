@@ -10,6 +10,16 @@ below; `signoff run signoff/NAME.toml` checks each block with DRC, LVS, extracti
 the block alone. Every row of signoff/itarix.toml simulates the four extracted blocks, joined by the
 top's wire estimates in spice/itarix.sp.
 
+Every MOS has its own body tap at its left end. Where its fingers span more than 15 um, a pmos gets
+a second well tie at its right end, and an nmos a row of substrate ties along its far side, 1.5 um
+off the fingers and joined to the tap on Metal1 (`mos()` in `layout/draw.py`), so that every part of
+N+Activ outside NWell lies within 20 um of a substrate tie, the kit's latch-up rule LU.b. The kit's
+DRC deck keeps an N+Activ shape whole when any point of it lies within a tie's 20 um, so it would
+pass a long device whose far end is out of reach; `layout/latchup.py` (`make latchup`, which `make
+test` runs before the sign-off) checks each part instead. In the clean-clone run of f21dc26 the
+farthest part of N+Activ lies 12.0 um from a substrate tie in the core, 6.5 um in the cml, 14.0 um
+in the dcloop and 10.0 um in the bias (to the check's 0.5 um step).
+
 The floorplan shows the four blocks placed as they would be assembled, with the pads
 (`layout/floorplan.py`). The input pad sits beside the core's input end, and the cml beside the
 output pads. The blocks take 0.505 mm2 in all.
