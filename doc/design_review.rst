@@ -7,12 +7,13 @@ design_review.rst  review findings and what covers each
 
 The plan was reviewed three times, by reviewers who had only the requirements and the plan (and, in
 the third round, the recorded results) and worked concrete cases through it by hand: R1 to R10 on
-the first plan, R11 to R15 on the headroom redesign and the drawn core, R16 to R25 on the dark side,
-the sym loop, the whole preamp drawn and the receiver front end. Cases C1 to C3 came from a later
-reading of the first-cut benches, and C4 and C5 from later runs of the drawn preamp. Nothing was
-simulated in the reviews. The table below gives, for each finding, the failing case, its
-severity, the fix or the reason for none, and the bench, row or test that covers it. Figures in
-the last column are from the run named in section 2.
+the first plan, R11 to R15 on the headroom redesign and the drawn core, R16 to R25 on the dark
+side, the sym loop, the whole preamp drawn and the receiver front end. Cases C1 to C3 came from a
+later reading of the first-cut benches, C4 and C5 from later runs of the drawn preamp, and C6 from
+a run of the kit's latch-up rule LU.b, taken on each part, on the drawn blocks. Nothing was
+simulated in the reviews. The table below gives, for each finding, the failing case, its severity,
+the fix or the reason for none, and the bench, row or test that covers it. Figures in the last
+column are from the run named in section 2.
 
 .. list-table::
    :header-rows: 1
@@ -196,12 +197,20 @@ the last column are from the run named in section 2.
      - high
      - Noise from 100 Hz; D2 one unit; the dummy's D2 idle on its output.
      - Row noise.
+   * - C6
+     - The kit's DRC deck passes a long nmos whose far end lies beyond 20 um of every substrate tie
+       (LU.b), since it keeps a shape whole when any point of it is in reach; five such devices in
+       the core and the dcloop, up to 39 um.
+     - medium
+     - A row of substrate ties along every nmos whose fingers span more than 15 um.
+     - ``make latchup`` (``layout/latchup.py``, LU.b on each part, in ``make test``) and
+       ``tests/test_latchup.py``.
 
 2. State
 ========
 
 The state of each finding after ``signoff run`` on signoff/itarix.toml and on the four blocks'
-configurations on 2026-12-21, in the clean-clone run of ``.ci/run`` on commit 9c52a2a, is given
+configurations on 2026-12-24, in the clean-clone run of ``.ci/run`` on commit 03ee3e0, is given
 below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as extracted.
 
 .. list-table::
@@ -212,7 +221,7 @@ below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as
      - figures
      - state
    * - R1
-     - offset -0.57 / +0.90 mV at tt (30 seeds); ``make mismatch`` on the extracted core with the
+     - offset -0.57 / +0.86 mV at tt (30 seeds); ``make mismatch`` on the extracted core with the
        other blocks as schematics (an earlier run, not repeated): -0.69 / +0.72 mV at ss_hot,
        -0.68 / +0.76 mV at ff_cold
      - met
@@ -221,7 +230,7 @@ below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as
        five corners
      - met
    * - R3
-     - startup 77.7 to 138.8 us; startup_ms 0 to 5.6 us after the ramp ends
+     - startup 77.7 to 138.8 us; startup_ms 0 to 5.7 us after the ramp ends
      - met
    * - R4
      - noise 326.6 to 439.5 nA (ff_cold; 434.0 at ff_hot), integrated from 100 Hz to exactly
@@ -280,17 +289,21 @@ below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as
        at ss_hot and 1.443 V at ff_hot
      - met
    * - R19
-     - with every block extracted, the clean-clone ``.ci/run`` of commit 9c52a2a used 141.0
-       core-minutes (1608 s on 8 cores). eye, duty and headroom's records from the mean step up to
-       10 ps, startup up to 50 ns and startup_ms up to 100 ns, and sens takes the model without the
-       whole preamp's AC at a 20 ps step; a longer step during the 1 ms ramp or in the headroom
-       records stopped ngspice at the cold corners and was not kept (doc/failures.md, Cheaper long
-       benches). The README gives each bench's time.
-     - met, with 39 core-minutes to spare
+     - with every block extracted, the clean-clone ``.ci/run`` of commit 03ee3e0 used 82.8
+       core-minutes (1012 s on 8 cores); the run of 9c52a2a, on a host where the duty and headroom
+       runs took 1.7 and 2.2 times as long, used 141.0 with startup_ms at 100 ns, a step that
+       stopped ngspice at ff_cold once the substrate tie rows were drawn. startup_ms at 50 ns took
+       190 s a run here against 204 s at 100 ns there, so at that host's pace it would add 10 to 18
+       core-minutes to the 141.0 (an estimate from the per-run times, not a run). eye, duty and
+       headroom's records from the mean step up to 10 ps, startup and startup_ms up to 50 ns, and
+       sens takes the model without the whole preamp's AC at a 20 ps step; a longer step during the
+       1 ms ramp or in the headroom records stopped ngspice at the cold corners and was not kept
+       (doc/failures.md, Cheaper long benches). The README gives each bench's time.
+     - met, with 97 core-minutes to spare in the run of 03ee3e0
    * - R20
      - the three faults patch the lines of spice/cml.sp that layout/cml.py draws from, with
        ``build = "make layout"``, so the extracted cml carries each slip. In the clean-clone run of
-       9c52a2a the tail was caught by zt (59.9 to 66.4 dBohm), the back-terminations by eye_prbs15
+       03ee3e0 the tail was caught by zt (59.9 to 66.4 dBohm), the back-terminations by eye_prbs15
        (22.4 to 40.8 mV), and the degeneration by zt (73.0 dBohm at ff_hot)
      - met
    * - R21
@@ -322,4 +335,8 @@ below. Every row simulates the four drawn blocks (core, cml, dcloop and bias) as
      - met
    * - C5
      - noise from 100 Hz: 439.5 nA at ff_cold, 434.0 nA at ff_hot
+     - met
+   * - C6
+     - farthest part of N+Activ outside NWell from a substrate tie: 14.0 um in the dcloop, 12.0 um
+       in the core, 10.0 um in the bias, 6.5 um in the cml (at most 20)
      - met

@@ -4,11 +4,11 @@
 # Run: klayout -zz -r layout/latchup.py [-rd blocks="core cml dcloop bias"] [-rd dir=build]
 #
 # The kit's rule LU.b: the space from any portion of N+Activ in PWell to a pSD-PWell tie is at
-# most 20 um. The kit's deck (7.2 Latch-up) keeps an N+Activ shape that touches the tie grown
-# by 20 um anywhere, so a long shape with one end near a tie passes it whole. This check takes
-# each part: N+Activ in PWell less the tie grown by 20 um must be empty. The layers are the
-# kit's derivations (ihp-sg13g2.drc, common derivations), and the tie is grown in 0.5 um
-# octagon steps as the kit's deck grows it. It prints, for each block, the largest space found
+# most 20 um. The kit's KLayout DRC deck (its latch-up table, 7.2) keeps an N+Activ shape that
+# touches the tie grown by 20 um anywhere, so a long shape with one end near a tie passes it
+# whole. This check takes each part: N+Activ in PWell less the tie grown by 20 um must be empty.
+# The layers are derived as the deck's common derivations derive them, and the tie is grown in
+# 0.5 um octagon steps as the deck grows it. It prints, for each block, the largest space found
 # to 0.5 um and every part beyond 20 um, and exits 1 if there is one. Each block is DIR/NAME.gds,
 # its top cell NAME.
 import sys
@@ -47,14 +47,6 @@ def layers(path, name):
     return layout.dbu, nact, ptap
 
 
-def beyond(nact, ptap, grown_um, dbu):
-    """The parts of N+Activ in PWell farther than grown_um from every tie."""
-    grown = ptap.dup()
-    for _ in range(round(grown_um / STEP_UM)):
-        grown = grown.sized(round(STEP_UM / dbu), OCTAGON)
-    return nact - grown
-
-
 failed = 0
 for name in BLOCKS:
     dbu, nact, ptap = layers("%s/%s.gds" % (DIR, name), name)
@@ -65,14 +57,15 @@ for name in BLOCKS:
         print("latchup.py: %s: N+Activ in PWell and no substrate tie: LU.b fails" % name)
         failed += 1
         continue
-    # the largest space, to the step: grow until nothing is left over
-    grown_um, rest = 0.0, nact
-    grown = ptap.dup()
+    # grow the ties step by step until no N+Activ is left over: the largest space, to the step;
+    # what is left over at the limit is the rule's misses
+    grown, grown_um, rest, misses = ptap, 0.0, nact, db.Region()
     while not rest.is_empty():
         grown = grown.sized(round(STEP_UM / dbu), OCTAGON)
         grown_um += STEP_UM
         rest = nact - grown
-    misses = beyond(nact, ptap, LIMIT_UM, dbu)
+        if abs(grown_um - LIMIT_UM) < 1e-9:
+            misses = rest
     if misses.is_empty():
         print("latchup.py: %s: LU.b met, every part of N+Activ in PWell within %.1f um of a substrate "
               "tie (at most %.1f)" % (name, grown_um, LIMIT_UM))

@@ -61,14 +61,12 @@ Every bench simulates the four drawn blocks (core, cml, dcloop and bias) as extr
 layouts by `layout/extract.py`, joined by the top's wire estimates in `spice/itarix.sp`. model_zt
 compares the Verilog-A model, whose parameters come from block runs at each corner, with the whole
 preamp's transistors, and sensitivity and eye_prbs15 are figures of that model. The figures come
-from `signoff run signoff/itarix.toml` on 2026-12-21 in the clean-clone run of `.ci/run` on commit
-9c52a2a (ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt). The commits
-after it change documents and comments, have benches/records.py take its noise label from the model
-bench's band, write the ramp and headroom benches' save lists once, and have layout/draw.py's wl()
-take its count from copies(); `make layout` then writes the same extracted netlists byte for byte,
-and the ramp and headroom benches at ss_cold print the same figures. The worst corner of each row is
-given; doc/results.md has every corner, and the datasheet (doc/datasheet.md) gives each figure as
-min, typ and max with its source.
+from `signoff run signoff/itarix.toml` on 2026-12-24 in the clean-clone run of `.ci/run` on commit
+03ee3e0 (ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt). The commit
+after it changes documents and the plots drawn from that run, and the loop of layout/latchup.py,
+which prints the same lines for the four blocks. The worst corner of each row is given;
+doc/results.md has every corner, and the datasheet (doc/datasheet.md) gives each figure as min, typ
+and max with its source.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
@@ -81,7 +79,7 @@ min, typ and max with its source.
 | eye at 3.5 Gb/s, PRBS7, 20 uApp (eye) | >= 70 mV | 120.1 mV | ff_hot | met (163.6 at tt) |
 | bit errors at the eye centre (function_tt, function) | 0 | 0 | all | met |
 | duty cycle at 1 mApp (duty) | 47 to 53 % | 52.44 % | ss_cold | met (50.21 to 52.44 % over the five corners, 51.61 at tt) |
-| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.57 / +0.90 mV | tt | met |
+| dark offset, mean +- 3 sigma, 30 seeds (offset) | +-1.5 mV | -0.57 / +0.86 mV | tt | met |
 | supply power (power) | <= 80 mW | 74.6 mW | tt | met |
 | DC-loop low corner (dc_loop_corner) | <= 200 kHz | 93.2 kHz | ff_cold | met |
 | largest npn collector-emitter voltage, dark and 1 mApp records (vce), and while the supply ramps from 0 to vdd in 1 us (own row vce_ramp) | <= 1.5 V | 1.475 V | ss_cold | met (in the ramp, the signal tia's catcher XQs, 1.364 V at tt; in operation 1.445 V at ff_cold, the cml's off side) |
@@ -93,7 +91,7 @@ min, typ and max with its source.
 | own: the model's eye on PRBS15 at 20 uApp (eye_prbs15) | >= 70 mV | 127.8 mV | ff_hot | met (170.9 at tt) |
 | own: VCE from the dark start, through the acquisition (vce_dark_start) | <= 1.5 V | 1.445 V | ff_cold | met |
 | own: room vdd - X at 1 mApp (x_room) | >= 0.1 V | 0.196 V | ss_cold | met |
-| own: start-up settling after a 1 ms ramp (startup_ms) | <= 500 us | 5.6 us | ss_hot | met |
+| own: start-up settling after a 1 ms ramp (startup_ms) | <= 500 us | 5.7 us | ss_hot | met |
 | own: vcc_ef regulator margin (reg_stability) | >= 45 deg | 50.1 deg | ff_cold | met |
 | own: bandgap amplifier margin (bg_stability) | >= 45 deg | 89.2 deg | ff_cold | met |
 | own: tia loop margin at a 250 uA mean (tia_stability_mid) | >= 45 deg | 60.9 deg | ff_cold | met |
@@ -109,19 +107,23 @@ the catcher's knee is softest, so the review's aim of under 1 uA holds at ss_col
 
 Each drawn block has its own sign-off configuration, run by `make test` in the same clean-clone
 run: DRC 0 errors with the kit's KLayout deck (density and antenna rules not run), LVS match, and
-one row on the block alone. doc/layout.md has the details.
+one row on the block alone. The kit's deck keeps an N+Activ shape whole when any point of it lies
+within a substrate tie's 20 um, so for its latch-up rule LU.b `make test` also runs `make latchup`
+(`layout/latchup.py`), which takes each part of N+Activ outside NWell: the farthest part lies 12.0
+um from a tie in the core, 6.5 um in the cml, 14.0 um in the dcloop and 10.0 um in the bias (at most
+20). doc/layout.md has the details.
 
 | block | area | own row | worst of tt, ss_hot, ff_cold | verdict |
 |---|---|---|---|---|
 | core (`signoff/core.toml`) | 0.222 mm2 | core_zt, at least 65 dBohm | 68.5 dBohm | SIGNOFF PASS, layout fault caught by LVS |
-| cml (`signoff/cml.toml`) | 0.0149 mm2 | cml_bw, at least 8 GHz | 35.5 GHz | SIGNOFF PASS |
+| cml (`signoff/cml.toml`) | 0.0152 mm2 | cml_bw, at least 8 GHz | 35.5 GHz | SIGNOFF PASS |
 | dcloop (`signoff/dcloop.toml`) | 0.133 mm2 | dcloop_sink, at least 600 uA | 704.5 uA | SIGNOFF PASS |
 | bias (`signoff/bias.toml`) | 0.134 mm2 | vcc_ef, 1.45 to 1.55 V | 1.4951 V | SIGNOFF PASS |
 
 The blocks take 0.505 mm2 in all.
 
 The three planted circuit faults are slips in spice/cml.sp, whose sizes and counts layout/cml.py
-reads, so `make layout` draws each slip into the extracted cml. In the clean-clone run of 9c52a2a
+reads, so `make layout` draws each slip into the extracted cml. In the clean-clone run of 03ee3e0
 the tenfold smaller tail was caught by zt at every corner (59.9 to 66.4 dBohm), the tenfold
 degeneration by zt at ff_hot (73.0 dBohm), and the back-terminations drawn ten times too wide by
 eye_prbs15, the model's eye from block runs (22.4 to 40.8 mV). The model follows any slip whose
@@ -129,42 +131,48 @@ response it can describe, so model_zt does not catch such a fault.
 
 The eye at typical (from `make`) and the transimpedance at typical in both ranges and at three input
 means (from `make plots`), both on the four extracted blocks, drawn by benches/post.py from the eye
-and ac records at tt of the clean-clone run of 9c52a2a. The datasheet's plots (`make datasheet`) are
+and ac records at tt of the clean-clone run of 03ee3e0. The datasheet's plots (`make datasheet`) are
 in doc/datasheet.md.
 
 ![eye](doc/eye.png) ![transimpedance](doc/zt.png)
 
-Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. `.ci/run` on a clean clone of commit 9c52a2a, with an
-empty HOME, took 1608 s on 8 cores, used 141.0 core-minutes of CPU time, and ended SIGNOFF PASS for
+Supply 2.5 V (2.375 to 2.625 V), -40 to 85 C. `.ci/run` on a clean clone of commit 03ee3e0, with an
+empty HOME, took 1012 s on 8 cores, used 82.8 core-minutes of CPU time, and ended SIGNOFF PASS for
 all five configurations (the three circuit faults and the core's layout fault caught). CPU time also
-varies from run to run with how the benches share the machine. pytest passes with OPENBLAS_CORETYPE
-set to Haswell, SkylakeX and Sandybridge in turn, and the model bench at tt prints the same bytes
-under the three (model_zt 0.543647 dB, as in the CI run); CI sets no kernel.
+varies from run to run with the host and with how the benches share the machine: the clean-clone run
+of 9c52a2a (before the tie rows, startup_ms at 100 ns) used 141.0 core-minutes, its headroom runs
+taking 436 s each against 200 s here. pytest passes with OPENBLAS_CORETYPE set to Haswell and to
+Sandybridge, and the model bench at tt prints the same bytes under both as in the CI run (model_zt
+0.543403 dB); CI sets no kernel. SkylakeX was not run on this tree: its host's CPU has no AVX-512,
+and OpenBLAS stopped on an illegal instruction. It last ran on the tree of b598b35, on a host that
+had it, with pytest passing and the model bench's bytes unchanged; the Python code since changes
+only the layout scripts (layout/draw.py, layout/latchup.py) and adds the latch-up check's cases and
+test, none of which calls numpy.
 
-The time each bench took in the run of 9c52a2a is listed below (`python3 doc/bench_times.py
+The time each bench took in the run of 03ee3e0 is listed below (`python3 doc/bench_times.py
 build/signoff/itarix`). Each run of a bench is one single-threaded ngspice or Python process at a
 time, from its deck to its last file, with up to eight running at once.
 
 | bench | runs | seconds | per run |
 |---|---|---|---|
-| headroom | 5 | 2182 | 436 |
-| startup_ms | 5 | 1021 | 204 |
-| duty | 5 | 805 | 161 |
-| stab | 5 | 722 | 144 |
-| sens | 5 | 523 | 105 |
-| startup | 5 | 479 | 96 |
-| eye | 5 | 315 | 63 |
-| ramp | 5 | 310 | 62 |
-| offset | 30 | 287 | 10 |
-| stab_mid | 5 | 212 | 42 |
-| model | 5 | 148 | 30 |
-| ac | 5 | 84 | 17 |
-| noise | 5 | 40 | 8 |
-| power | 1 | 12 | 12 |
-| all | 91 | 7141 | |
+| headroom | 5 | 999 | 200 |
+| startup_ms | 5 | 948 | 190 |
+| duty | 5 | 485 | 97 |
+| stab | 5 | 367 | 73 |
+| sens | 5 | 279 | 56 |
+| startup | 5 | 221 | 44 |
+| eye | 5 | 189 | 38 |
+| offset | 30 | 176 | 6 |
+| ramp | 5 | 150 | 30 |
+| stab_mid | 5 | 106 | 21 |
+| model | 5 | 79 | 16 |
+| ac | 5 | 75 | 15 |
+| noise | 5 | 30 | 6 |
+| power | 1 | 7 | 7 |
+| all | 91 | 4111 | |
 
-The rest of the 141.0 core-minutes went to the fault copies (344 s of wall time), the five
-configurations' DRC, LVS and extraction, `make layout` and pytest.
+The rest of the 82.8 core-minutes went to the fault copies (194 s of wall time), the five
+configurations' DRC, LVS and extraction, `make layout`, `make latchup` and pytest.
 
 ## Where the circuit departs from the plan
 
@@ -224,7 +232,7 @@ Each departure from the architecture plan that a simulation forced (doc/failures
 ## Commands
 
     make            # the main job: the eye at typical, its figures, and doc/eye.png
-    make test       # the test command: pytest, then `signoff run` on each configuration in signoff/
+    make test       # the test command: pytest, make latchup, then `signoff run` on each configuration in signoff/
 
 | target | what it does | in CI |
 |---|---|---|
@@ -232,6 +240,7 @@ Each departure from the architecture plan that a simulation forced (doc/failures
 | `make plots` | the eye and the transimpedance at typical, doc/eye.png and doc/zt.png | no |
 | `make model` | build/itarix.osdi from model/itarix.va (OpenVAF) | yes, before sign-off |
 | `make layout` | each drawn block's build/NAME.gds, build/NAME_extracted.spice and build/NAME_lvs.sp, its picture doc/NAME_layout.png, and the floorplan doc/floorplan.png | yes, before sign-off |
+| `make latchup` | the kit's latch-up rule LU.b on each part of every drawn block's N+Activ outside NWell (`layout/latchup.py`); fails where a part lies beyond 20 um of a substrate tie | yes, before sign-off |
 | `make corners` | each block's short benches at eight crossed corners, doc/crossed_corners.md's table | no |
 | `make ramps` | the ramp bench at supply ramps of 0.5, 0.7 and 10 us at the five corners, its table printed | no |
 | `make mismatch` | the offset's 30 seeds at ss_hot and ff_cold, doc/mismatch.md | no |
@@ -281,4 +290,4 @@ planted fault (`los_logic_fault`). Every locked row is met at the five corners.
   Schottky model makes flicker noise from ngspice's default gmin leakage), `rshunt=5e10` and
   `abstol=1e-11` (operating-point convergence, every bench alike, set in `signoff/itarix.toml` and
   `signoff/core.toml`), and the tia's X floor npn with `selft=0`; the startup bench holds its
-  step to 50 ns, the startup_ms bench to 100 ns and the ramp bench to 1 ns; see doc/failures.md.
+  step to 50 ns, the startup_ms bench to 50 ns and the ramp bench to 1 ns; see doc/failures.md.

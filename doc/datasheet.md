@@ -93,8 +93,8 @@ The five corners combine process, supply and temperature as follows.
 
 ## 4. Electrical characteristics
 
-The figures come from `signoff run signoff/itarix.toml` on 2026-12-21, the run that `.ci/run` made
-on a clean clone of commit 9c52a2a, whose netlists, benches and model this datasheet's commit
+The figures come from `signoff run signoff/itarix.toml` on 2026-12-24, the run that `.ci/run` made
+on a clean clone of commit 03ee3e0, whose netlists, benches and model this datasheet's commit
 carries with the same figures (README, Results). Typ is tt, and min and max are taken over the five
 corners, with the corner in parentheses. In the source column, extracted means the four drawn blocks
 (core, cml, dcloop and bias) as extracted from their layouts, joined by the top's wire estimates,
@@ -159,7 +159,7 @@ cml's off side), and while the supply ramps (vce_ramp) 1.289 V (ss_hot) to 1.475
 signal tia's catcher XQs, with the vdd pin at 1.48 V). The ramp records start from an unpowered
 chip, in both ranges, once with the 100 uA bias current present from the start of the ramp and once
 ramping with the supply. The fastest supply ramp shown within 1.5 V is 1 us: `make ramps` on
-2026-12-21, on the clean clone of commit 9c52a2a (extracted), read at most 1.359 V for a 10 us ramp
+2026-12-24, on the tree of commit 03ee3e0 (extracted), read at most 1.359 V for a 10 us ramp
 (ff_hot), but 1.548 V for 0.7 us and 1.601 V for 0.5 us (both at ss_cold; ff_cold 1.517 V at 0.5
 us). Ramps between 1 and 10 us and the 1 ms ramp of startup_ms were not read for VCE. At 1 mApp the
 catcher holds the tia's out - in on '0' bits at 0.30 V (ss_cold) to 0.38 V (ss_hot), against -0.47
@@ -173,11 +173,11 @@ doc/datasheet.py from each sample's log, and their bounds equal those of the run
 
 | figure                    | value                |
 |---------------------------|----------------------|
-| mean                      | +0.161 mV            |
-| 3 sigma (sample)          | 0.735 mV             |
+| mean                      | +0.144 mV            |
+| 3 sigma (sample)          | 0.718 mV             |
 | mean - 3 sigma            | -0.574 mV            |
-| mean + 3 sigma            | +0.896 mV            |
-| least and greatest sample | -0.322 and +0.696 mV |
+| mean + 3 sigma            | +0.862 mV            |
+| least and greatest sample | -0.271 and +0.604 mV |
 | limit, both bounds        | -1.5 to +1.5 mV      |
 
 doc/mismatch.md gives the same bench over the same 30 seeds at ss_hot and ff_cold (`make mismatch`).
@@ -210,18 +210,20 @@ the two ranges is given below.
 | supply ramp                           | min                              | typ   | max            | limit       | row        |
 |---------------------------------------|----------------------------------|-------|----------------|-------------|------------|
 | 0 to vdd in 1 us, from its start (us) | 77.7 (ff_cold)                   | 106.3 | 138.8 (ss_hot) | at most 500 | startup    |
-| 0 to vdd in 1 ms, from its end (us)   | 0 (tt, ss_cold, ff_cold, ff_hot) | 0     | 5.6 (ss_hot)   | at most 500 | startup_ms |
+| 0 to vdd in 1 ms, from its end (us)   | 0 (tt, ss_cold, ff_cold, ff_hot) | 0     | 5.7 (ss_hot)   | at most 500 | startup_ms |
 
 ## 7. Area
 
 Every block is drawn, as doc/layout.md describes, and each passes the kit's KLayout DRC deck
-(density and antenna rules not run) and LVS in its own sign-off configuration. The sizes below
-are those of `make layout`, each block with its substrate ring.
+(density and antenna rules not run) and LVS in its own sign-off configuration. Every part of
+N+Activ outside NWell lies within 20 um of a substrate tie (the kit's latch-up rule LU.b, taken on
+each part by `make latchup`; at most 14.0 um, in the dcloop). The sizes below are those of `make
+layout`, each block with its substrate ring.
 
 | block                                                   | size                | area       |
 |---------------------------------------------------------|---------------------|------------|
 | core: tia, dummy with its low pass, sym                 | 680.5 um x 326.3 um | 0.222 mm2  |
-| cml: output buffer                                      | 244.1 um x 60.8 um  | 0.0148 mm2 |
+| cml: output buffer                                      | 244.1 um x 61.8 um  | 0.0151 mm2 |
 | dcloop: DC-control loop with its 40 pF                  | 858.2 um x 154.9 um | 0.133 mm2  |
 | bias: mirrors, vcas, bandgap and the vcc_ef regulator   | 431.8 um x 310.2 um | 0.134 mm2  |
 | total of the blocks                                     |                     | 0.505 mm2  |

@@ -16,7 +16,7 @@ off the fingers and joined to the tap on Metal1 (`mos()` in `layout/draw.py`), s
 N+Activ outside NWell lies within 20 um of a substrate tie, the kit's latch-up rule LU.b. The kit's
 DRC deck keeps an N+Activ shape whole when any point of it lies within a tie's 20 um, so it would
 pass a long device whose far end is out of reach; `layout/latchup.py` (`make latchup`, which `make
-test` runs before the sign-off) checks each part instead. In the clean-clone run of f21dc26 the
+test` runs before the sign-off) checks each part instead. In the clean-clone run of 03ee3e0 the
 farthest part of N+Activ lies 12.0 um from a substrate tie in the core, 6.5 um in the cml, 14.0 um
 in the dcloop and 10.0 um in the bias (to the check's 0.5 um step).
 
@@ -91,8 +91,8 @@ Xsym_xqsa), and inner nets the schematic's path joined by `_` (xtia_x). The fing
 written as one device with m, since ngspice found no operating point at a 500 uA mean with 45
 pull-down fingers apart (doc/failures.md, Extracted core).
 
-The results below come from `make layout` and `signoff run signoff/core.toml` on 2026-12-21 in the
-clean-clone run of `.ci/run` on commit 9c52a2a. The
+The results below come from `make layout` and `signoff run signoff/core.toml` on 2026-12-24 in the
+clean-clone run of `.ci/run` on commit 03ee3e0. The
 layout is compared with build/core_lvs.sp, the schematic of core, tia, dummy and sym less its
 finger capacitors (`Cm_*`), which are wiring to the extraction and ideal capacitors in the
 schematic (LVS refuses ideal elements). The core's schematic carries no wire estimates.
@@ -101,8 +101,9 @@ Capacitances are the extracted netlist's, summed by net.
 | item | result | run |
 |---|---|---|
 | DRC, kit KLayout deck | 0 errors (density rules not run, no antenna check) | signoff run, drc |
+| LU.b on each part of N+Activ outside NWell | farthest 12.0 um from a substrate tie (at most 20) | make latchup |
 | LVS, kit KLayout deck | 118 devices and 13 ports match | signoff run, lvs |
-| wiring capacitance | 2973 fF (Magic finds 3365 fF, the rest on device bodies) | signoff run, pex |
+| wiring capacitance | 2974 fF (Magic finds 3366 fF, the rest on device bodies) | signoff run, pex |
 | core area | 680.5 x 326.3 um, 0.222 mm2, tap ring included | signoff run |
 | in, in_d | 50.9 fF and 59.5 fF, of which 15.1 and 14.9 fF are the finger capacitors to sw | layout/extract.py |
 | X, signal and dummy | 181.0 fF and 186.1 fF, of which 142 fF each is the finger capacitor to the catcher's base | layout/extract.py |
@@ -142,16 +143,16 @@ devices, so XMt's m=100 in spice/cml.sp matches as written. The end dummies have
 on gnd and are dropped by the comparison.
 
 The results below come from `make layout`, `signoff run signoff/cml.toml` and the ac bench of
-`signoff run signoff/itarix.toml`, on 2026-12-21 in the clean-clone run of `.ci/run` on commit
-9c52a2a. The wire estimates to the pads (Cw_op, Cw_on, 15 fF each) are now in
-spice/itarix.sp.
+`signoff run signoff/itarix.toml`, on 2026-12-24 in the clean-clone run of `.ci/run` on commit
+03ee3e0. The wire estimates to the pads (Cw_op, Cw_on, 15 fF each) are in spice/itarix.sp.
 
 | item | result | run |
 |---|---|---|
 | DRC, kit KLayout deck | 0 errors (density rules not run, no antenna check) | signoff run, drc |
+| LU.b on each part of N+Activ outside NWell | farthest 6.5 um from a substrate tie (at most 20) | make latchup |
 | LVS | 10 devices and 7 ports match | signoff run, lvs |
-| wiring capacitance | 606 fF (Magic finds 613 fF) | signoff run, pex |
-| cml area | 244.1 x 60.8 um, tap ring included; 14945 um2 by signoff | signoff run, goals |
+| wiring capacitance | 608 fF (Magic finds 615 fF) | signoff run, pex |
+| cml area | 244.1 x 61.8 um, tap ring included; 15194 um2 by signoff | signoff run, goals |
 | outp, outn | 105 fF and 107 fF, of which 46 and 39 fF to the own side's emitter | layout/extract.py |
 | inp, inn | 17 fF and 18 fF | layout/extract.py |
 | cml_bw at tt, ss_hot, ff_cold | 38.4, 35.5 and 41.6 GHz (at least 8), midband gain 2.78, 2.39 and 3.44 | signoff run, spec |
@@ -189,14 +190,15 @@ wide and the top's wire to `in` leaves the block to the right. The lv sink and i
 their sources tied to their body taps on Metal1, since a 0.13 um channel leaves no room for two
 stubs.
 
-The following figures come from `signoff run signoff/dcloop.toml` on the extracted layout at
-commit bff86f7.
+The following figures come from `make layout` and `signoff run signoff/dcloop.toml` on 2026-12-24
+in the clean-clone run of `.ci/run` on commit 03ee3e0.
 
 | item | result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors (density rules not run, no antenna check) |
+| LU.b on each part of N+Activ outside NWell, make latchup | farthest 14.0 um from a substrate tie (at most 20) |
 | LVS | 51 devices and 7 ports match |
-| wiring capacitance | 3268 fF (Magic finds 3298 fF) |
+| wiring capacitance | 3271 fF (Magic finds 3300 fF) |
 | isig | 1.95 fF (1.25 fF to gnd, 0.70 fF to dsk), within the 10 fF on `in` |
 | idum | 11.0 fF, of which 4.7 fF to gnd and 1.7 fF to vcg |
 | spf, snf | 497 fF and 447 fF, beside the 1.35 pF sense capacitors |
@@ -245,14 +247,15 @@ finger and unit as its own device. The sign-off's netgen merges parallel devices
 units drawn apart match the schematic's m, and the shorted end dummies are dropped. `layout/extract.py`
 merges them into one device with m for the simulated netlist.
 
-The results below come from `make layout` and `signoff run signoff/bias.toml` on 2026-12-21 in the
-clean-clone run of `.ci/run` on commit 9c52a2a. The row's figure is the operating point of the
+The results below come from `make layout` and `signoff run signoff/bias.toml` on 2026-12-24 in the
+clean-clone run of `.ci/run` on commit 03ee3e0. The row's figure is the operating point of the
 extracted block in layout/bias_ref.sp (100 uA into ibias, mirror outputs held at 0.9 V, 30 uA drawn
 from vcas as the two tia stages' cascode-base dividers draw it, 12 mA from vcc_ef).
 
 | item | result | run |
 |---|---|---|
 | DRC, kit KLayout deck | 0 errors (density rules not run, no antenna check) | signoff run, drc |
+| LU.b on each part of N+Activ outside NWell | farthest 10.0 um from a substrate tie (at most 20) | make latchup |
 | LVS | 53 devices and 12 ports match | signoff run, lvs |
 | wiring capacitance | 1728 fF (Magic finds 1789 fF, the rest on device bodies) | signoff run, pex |
 | bias area | 431.8 x 310.2 um, 0.134 mm2, tap ring included | signoff run |
