@@ -1,5 +1,5 @@
 # ==========================================================================
-# latchup.py  latch-up rule LU.b on each part of every drawn block's N+Activ
+# latchup.py  latch-up rule LU.b on each part of N+Activ
 # ==========================================================================
 # Run: klayout -zz -r layout/latchup.py [-rd blocks="core cml dcloop bias"] [-rd dir=build]
 #

@@ -62,11 +62,11 @@ layouts by `layout/extract.py`, joined by the top's wire estimates in `spice/ita
 compares the Verilog-A model, whose parameters come from block runs at each corner, with the whole
 preamp's transistors, and sensitivity and eye_prbs15 are figures of that model. The figures come
 from `signoff run signoff/itarix.toml` on 2026-12-24 in the clean-clone run of `.ci/run` on commit
-03ee3e0 (ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt). The commit
-after it changes documents and the plots drawn from that run, and the loop of layout/latchup.py,
-which prints the same lines for the four blocks. The worst corner of each row is given;
-doc/results.md has every corner, and the datasheet (doc/datasheet.md) gives each figure as min, typ
-and max with its source.
+03ee3e0 (ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt). The commits
+after it change documents, comments and the plots drawn from that run, and the loop of
+layout/latchup.py, which prints the same lines for the four blocks. The worst corner of each row is
+given; doc/results.md has every corner, and the datasheet (doc/datasheet.md) gives each figure as
+min, typ and max with its source.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
