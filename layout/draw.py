@@ -261,7 +261,13 @@ def mos(name, kind, w, l, ng, x, y, d, g, s, body, side):
         well = boxes(cell, L["nwell"], trans)[0]
         rect("nwell", min(well[0], tx - 0.5), min(well[1], ty - 0.5), well[2], max(well[3], ty + 1.5))
     terminal(body, tx + 0.5, ty + 0.5, 1)
-    if kind != "pmosHV" and strips[-1][2] - x > 15:
+    if strips[-1][2] - x > 15 and kind == "pmosHV":
+        # a wide well needs a second tie within 20 um of every source (LU.a)
+        rx = right + 1.2
+        top.insert(db.CellInstArray(tap_cell.cell_index(), db.Trans(db.Point(dbu(rx), dbu(ty)))))
+        rect("nwell", well[2] - 0.1, min(well[1], ty - 0.5), rx + 1.5, max(well[3], ty + 1.5))
+        terminal(body, rx + 0.5, ty + 0.5, 1)
+    elif strips[-1][2] - x > 15:
         # a long nmos gets a row of substrate ties along its far side, 1.5 um off the fingers
         # and joined to the tap on Metal1, so that every part of its N+Activ lies within
         # 20 um of a tie (LU.b)
@@ -269,12 +275,6 @@ def mos(name, kind, w, l, ng, x, y, d, g, s, body, side):
         row = pcell("ptap1", {"w": "%gu" % (strips[-1][2] - tx), "l": "1u"})
         top.insert(db.CellInstArray(row.cell_index(), db.Trans(db.Point(dbu(tx), dbu(row_y)))))
         rect("m1", tx + 0.2, min(ty, row_y) + 0.5, tx + 0.8, max(ty, row_y) + 0.5)
-    if kind == "pmosHV" and strips[-1][2] - x > 15:
-        # a wide well needs a second tie within 20 um of every source (LU.a)
-        rx = right + 1.2
-        top.insert(db.CellInstArray(tap_cell.cell_index(), db.Trans(db.Point(dbu(rx), dbu(ty)))))
-        rect("nwell", well[2] - 0.1, min(well[1], ty - 0.5), rx + 1.5, max(well[3], ty + 1.5))
-        terminal(body, rx + 0.5, ty + 0.5, 1)
     devices.append(name)
 
 

@@ -63,10 +63,11 @@ compares the Verilog-A model, whose parameters come from block runs at each corn
 preamp's transistors, and sensitivity and eye_prbs15 are figures of that model. The figures come
 from `signoff run signoff/itarix.toml` on 2026-12-24 in the clean-clone run of `.ci/run` on commit
 03ee3e0 (ngspice 45, the five corners of the locked limits, 30 mismatch seeds at tt). The commits
-after it change documents, comments and the plots drawn from that run, and the loop of
-layout/latchup.py, which prints the same lines for the four blocks. The worst corner of each row is
-given; doc/results.md has every corner, and the datasheet (doc/datasheet.md) gives each figure as
-min, typ and max with its source.
+after it change documents, comments and the plots drawn from that run, the loop of
+layout/latchup.py, which prints the same lines for the four blocks, and the order of mos()'s two tie
+branches in layout/draw.py, after which `make layout` writes the same extracted netlists byte for
+byte. The worst corner of each row is given; doc/results.md has every corner, and the datasheet
+(doc/datasheet.md) gives each figure as min, typ and max with its source.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
